@@ -1,0 +1,29 @@
+# BISQ build
+
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank bisq_ctdamp
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all netlists signoff test clean
+
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs HOME/.xschem, and runs side by side only with the undo buffer in memory.
+# It writes no parameters on a top-level .subckt line, so the negcell's weight default
+# is added to its netlist.
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
+		-o build/xschem -N $*.spice $<
+	@test -s $@
+	sed -i 's/^\.subckt bisq_negcell .*/& weight=1/' $@
+
+signoff: netlists
+	signoff run signoff/bisq.toml
+
+test: signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,46 @@
+* BISQ ac bench
+
+.include bisq_netlist.spice
+.include bisq_fixture.spice
+vin src 0 dc 0 ac 1
+vcm src_cm 0 0
+.save v(in_p) v(in_n) v(out_p) v(out_n)
+
+.control
+.include trim.ctl
+
+* response at the trimmed codes, 0.5 MHz grid
+ac lin 801 700meg 1100meg
+let gain = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+let a_g900 = -999
+let a_g890 = -999
+let a_g910 = -999
+let a_gpk = -999
+let a_fpk = 0
+let a_flo = 0
+let a_fhi = 0
+meas ac a_g900 find gain at=900meg
+meas ac a_g890 find gain at=890meg
+meas ac a_g910 find gain at=910meg
+meas ac a_gpk max gain
+meas ac a_fpk max_at gain
+let a_g3 = a_gpk - 3
+meas ac a_flo when gain=a_g3 rise=1
+meas ac a_fhi when gain=a_g3 fall=1
+
+* figures
+let gain_db = a_g900
+let bw_mhz = (a_fhi - a_flo) / 1e6
+let flatness_db = abs(a_g890 - a_g900)
+if abs(a_g910 - a_g900) > flatness_db
+  let flatness_db = abs(a_g910 - a_g900)
+end
+let centre_mhz = a_fpk / 1e6
+let centre_error_mhz = abs(a_fpk - 900e6) / 1e6
+let q_code = trim_q
+let f_code = trim_f
+let f_bracketed = trim_f_bracketed
+let signed_bw_mhz = trim_sbw / 1e6
+print gain_db bw_mhz flatness_db centre_mhz centre_error_mhz q_code f_code f_bracketed
+.endc
+.end
