@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank bisq_ctdamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 
-.PHONY: all netlists signoff test clean
+.PHONY: all netlists signoff test codestep clean
 
 all: netlists
 
@@ -24,6 +24,10 @@ signoff: netlists
 	signoff run signoff/bisq.toml
 
 test: signoff
+
+# Q code step from 31 to 32 while receiving, a datasheet run
+codestep: netlists
+	signoff sim signoff/bisq.toml codestep --corner tt
 
 clean:
 	rm -rf build

@@ -15,7 +15,9 @@ T {tail, 25 uA a finger from vbq
 L 0.5 for matching, Vdsat about 0.2 V} 140 -300 0 0 0.2 0.2 {}
 T {code switch: tail gate to vbq when q is high,
 pulled to vdd when q is low, so no switch
-sits in series with the signal current} 380 -320 0 0 0.2 0.2 {}
+sits in series with the signal current;
+scaled with the weight, so the MSB tail gate
+settles as fast as the LSB's on a code step} 380 -320 0 0 0.2 0.2 {}
 T {minimum inverter for the switch} 760 80 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=tank_p}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=tank_n}
@@ -81,8 +83,8 @@ C {devices/lab_pin.sym} 120 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 400 -200 0 0 {name=M4
 L=0.15
-W=0.42
-nf=1
+W="'0.42*weight'"
+nf=weight
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,8 +101,8 @@ C {devices/lab_pin.sym} 420 -170 0 0 {name=l15 lab=tail_gate}
 C {devices/lab_pin.sym} 420 -200 0 0 {name=l16 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=M5
 L=0.15
-W=0.42
-nf=1
+W="'0.42*weight'"
+nf=weight
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -117,8 +119,8 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l19 lab=tail_gate}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l20 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -200 0 0 {name=M6
 L=0.15
-W=0.42
-nf=1
+W="'0.42*weight'"
+nf=weight
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

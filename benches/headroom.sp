@@ -1,0 +1,151 @@
+* BISQ headroom bench
+
+.include bisq_netlist.spice
+.include bisq_fixture.spice
+vin src 0 dc 0 ac 1
+vcm src_cm 0 0
+
+.save v(in_p) v(in_n) v(out_p) v(out_n)
++ v(xdut.xcore.xinput.tail) v(xdut.xcore.xshifter.follower_p) v(xdut.xcore.xshifter.follower_n)
++ v(xdut.xcore.xcell0.tail) v(xdut.xcore.xcell1.tail) v(xdut.xcore.xcell2.tail)
++ v(xdut.xcore.xcell3.tail) v(xdut.xcore.xcell4.tail) v(xdut.xcore.xcell5.tail)
++ v(xdut.vbq) v(xdut.vgc) v(xdut.vgi)
++ @m.xdut.xcore.xinput.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xshifter.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xshifter.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xcell0.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcell1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xcell2.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcell3.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xcore.xcell4.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xcell5.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+
+.control
+.include trim.ctl
+
+* idle bias at the trimmed codes
+* Device quantities are read by instance name, which holds on the schematic. An extracted
+* core will need its own names here.
+tran 5p 100n 0 25p
+
+* margins, Vsd or Vds over vdsat
+let h_input_m = vddc - v(xdut.xcore.xinput.tail) - @m.xdut.xcore.xinput.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_shift_p_m = vddc - v(xdut.xcore.xshifter.follower_p) - @m.xdut.xcore.xshifter.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_shift_n_m = vddc - v(xdut.xcore.xshifter.follower_n) - @m.xdut.xcore.xshifter.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_buffer_p_m = vddc - v(out_p) - @m.xdut.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_buffer_n_m = vddc - v(out_n) - @m.xdut.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell0_m = vddc - v(xdut.xcore.xcell0.tail) - @m.xdut.xcore.xcell0.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell1_m = vddc - v(xdut.xcore.xcell1.tail) - @m.xdut.xcore.xcell1.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell2_m = vddc - v(xdut.xcore.xcell2.tail) - @m.xdut.xcore.xcell2.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell3_m = vddc - v(xdut.xcore.xcell3.tail) - @m.xdut.xcore.xcell3.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell4_m = vddc - v(xdut.xcore.xcell4.tail) - @m.xdut.xcore.xcell4.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell5_m = vddc - v(xdut.xcore.xcell5.tail) - @m.xdut.xcore.xcell5.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_bias5_m = v(xdut.vbq) - @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let h_bias7_m = v(xdut.vgc) - @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
+let h_bias9_m = v(xdut.vgi) - @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+
+* average each margin after settling, from -1 V so that a failed measure fails the row
+let h_input = -1
+meas tran h_input avg h_input_m from=80n to=100n
+let h_shift_p = -1
+meas tran h_shift_p avg h_shift_p_m from=80n to=100n
+let h_shift_n = -1
+meas tran h_shift_n avg h_shift_n_m from=80n to=100n
+let h_buffer_p = -1
+meas tran h_buffer_p avg h_buffer_p_m from=80n to=100n
+let h_buffer_n = -1
+meas tran h_buffer_n avg h_buffer_n_m from=80n to=100n
+let h_cell0 = -1
+meas tran h_cell0 avg h_cell0_m from=80n to=100n
+let h_cell1 = -1
+meas tran h_cell1 avg h_cell1_m from=80n to=100n
+let h_cell2 = -1
+meas tran h_cell2 avg h_cell2_m from=80n to=100n
+let h_cell3 = -1
+meas tran h_cell3 avg h_cell3_m from=80n to=100n
+let h_cell4 = -1
+meas tran h_cell4 avg h_cell4_m from=80n to=100n
+let h_cell5 = -1
+meas tran h_cell5 avg h_cell5_m from=80n to=100n
+let h_bias5 = -1
+meas tran h_bias5 avg h_bias5_m from=80n to=100n
+let h_bias7 = -1
+meas tran h_bias7 avg h_bias7_m from=80n to=100n
+let h_bias9 = -1
+meas tran h_bias9 avg h_bias9_m from=80n to=100n
+
+* find the smallest margin and its source
+let h_min = h_input
+set h_limit = xdut.xcore.xinput.xm3
+if h_shift_p < h_min
+  let h_min = h_shift_p
+  set h_limit = xdut.xcore.xshifter.xm3
+end
+if h_shift_n < h_min
+  let h_min = h_shift_n
+  set h_limit = xdut.xcore.xshifter.xm4
+end
+if h_buffer_p < h_min
+  let h_min = h_buffer_p
+  set h_limit = xdut.xbuffer.xm3
+end
+if h_buffer_n < h_min
+  let h_min = h_buffer_n
+  set h_limit = xdut.xbuffer.xm4
+end
+if h_bias5 < h_min
+  let h_min = h_bias5
+  set h_limit = xdut.xbias.xm5
+end
+if h_bias7 < h_min
+  let h_min = h_bias7
+  set h_limit = xdut.xbias.xm7
+end
+if h_bias9 < h_min
+  let h_min = h_bias9
+  set h_limit = xdut.xbias.xm9
+end
+
+* count only the cell tails that the trimmed code turns on
+if trim_q - 2 * floor(trim_q / 2) = 1
+  if h_cell0 < h_min
+    let h_min = h_cell0
+    set h_limit = xdut.xcore.xcell0.xm3
+  end
+end
+if floor(trim_q / 2) - 2 * floor(trim_q / 4) = 1
+  if h_cell1 < h_min
+    let h_min = h_cell1
+    set h_limit = xdut.xcore.xcell1.xm3
+  end
+end
+if floor(trim_q / 4) - 2 * floor(trim_q / 8) = 1
+  if h_cell2 < h_min
+    let h_min = h_cell2
+    set h_limit = xdut.xcore.xcell2.xm3
+  end
+end
+if floor(trim_q / 8) - 2 * floor(trim_q / 16) = 1
+  if h_cell3 < h_min
+    let h_min = h_cell3
+    set h_limit = xdut.xcore.xcell3.xm3
+  end
+end
+if floor(trim_q / 16) - 2 * floor(trim_q / 32) = 1
+  if h_cell4 < h_min
+    let h_min = h_cell4
+    set h_limit = xdut.xcore.xcell4.xm3
+  end
+end
+if floor(trim_q / 32) = 1
+  if h_cell5 < h_min
+    let h_min = h_cell5
+    set h_limit = xdut.xcore.xcell5.xm3
+  end
+end
+
+echo trimmed codes q $&trim_q f $&trim_f
+echo limiting source $h_limit
+let tail_margin_v = h_min
+print tail_margin_v
+.endc
+.end

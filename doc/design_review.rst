@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who had only the requirements and the
+plan, and a second set of cases was found later by reading the plan and the specification.
+Each finding below is kept with its failing case, its severity, the fix and the bench or run
+that covers it now. Where the covering part is not built yet, the finding is listed in
+``signoff/pending`` and the part named here will carry it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The shifter and cell stack does not fit 1.62 V at ss_cold, so the tails leave
+       saturation and the Q search runs out of range.
+     - serious
+     - The shifters drive the cell gates through 1.5 pF MIM coupling capacitors, and a
+       replica in ``bisq_bias`` sets the gate bias so that every tail keeps about 0.45 V.
+     - ``ac`` at ss_cold, and ``headroom`` (``tail_margin_v`` at least 0.1 V) at every corner
+   * - R2
+     - The array's reactance pulls the centre frequency, so a model with a real array
+       conductance resonates high.
+     - serious
+     - The shifter pole sits near 3.8 GHz at tt. The bank's centre code absorbs the pull,
+       and the model will hold a complex unit admittance.
+     - ``shifter`` (``lag_deg`` at most 14 degrees), the codes and centre printed by ``ac``,
+       and ``model_agreement`` once the model exists
+   * - R3
+     - Q enhancement multiplies the model's fit error, so a unit conductance fitted apart
+       from the core puts the model more than 1 dB off.
+     - serious
+     - The model will take loss and unit admittance from AC runs of the whole core at two or
+       three Q codes around the trimmed one, and run at the transistors' own codes.
+     - ``model_agreement`` at every corner, once the model exists
+   * - R4
+     - The common mode resonates near 2.5 GHz, where the source followers show a negative
+       conductance, and no differential row sees it.
+     - serious
+     - The ``kick`` bench adds a same-sign kick held to 40 dB at every corner. The first
+       transient of the whole circuit did oscillate in common mode, so a 40 ohm resistor
+       now damps the coil's centre tap (``bisq_ctdamp``).
+     - ``kick`` (``decay_common_db``) at every corner
+   * - R5
+     - The frequency bank does not cover the corners, so the search pins at code 0 with the
+       centre 8 MHz low.
+     - minor
+     - The fixed pair is two antiparallel 0.62 pF MIMs and the step is 48 fF.
+     - ``ac`` (``f_code``, ``centre_error_mhz``, ``f_bracketed``) at every corner, and the
+       crossing runs
+   * - R6
+     - The CPU budget left out the compression search and the planted faults.
+     - minor
+     - Faults are aimed at the ``ac`` bench, and the cells are drawn with binary weights as
+       fingers, which made a transient ten times faster than 63 separate unit cells.
+     - CI's wall time, written in the README
+   * - R7
+     - Switching on the MSB cell ties its tail gate to the bias line and dips every mirrored
+       current for tens of nanoseconds.
+     - minor
+     - The tails have their own branch ``vbq`` with 22 pF of MIM decoupling, 20 times the MSB
+       tail's gate. The first code-step run still dipped 5.5 dB, from the MSB tail gate slewing
+       through a minimum switch, so each cell's switch now scales with its weight.
+     - ``codestep`` datasheet run, a Q step from 31 to 32 at tt
+   * - R8
+     - A cut serial frame loads an oscillating Q code.
+     - minor
+     - The code register will apply a frame only when exactly ten bits arrived.
+     - the logic bench's cut-frame case, once ``bisq_ctrl`` exists
+   * - R9
+     - The shifter pole sat below 3 f0 with a full-scale array on it.
+     - minor
+     - Each shifter runs at 1.0 mA. At 0.65 mA the pole was 2.2 GHz and the lag 14.5 degrees
+       at ss_hot.
+     - ``shifter`` at every corner
+   * - S1
+     - A filter tuned 20 MHz off its channel passes every row, because flatness, bandwidth
+       and gain all hold for a large centre error.
+     - serious
+     - The ``ac`` bench reports the distance of the trimmed peak from 900 MHz, held to 8 MHz,
+       and whether the frequency search bracketed 900 MHz inside the bank's range.
+     - ``ac`` (``centre_error_mhz`` and ``f_bracketed``) at every corner
+   * - S2
+     - The common-mode check leaves out the output capacitance that causes the oscillation.
+     - serious
+     - Every bench loads each output with 0.5 pF for the mixer input, and ``bisq_leads``
+       keeps estimated routing on the coil leads, the inputs and the outputs after the core
+       is drawn.
+     - ``kick`` (``decay_common_db``) at every corner
+   * - S3
+     - The reset state, Q code 0, loses the cells' common-mode damping and is never simulated.
+     - serious
+     - The same-sign kick also runs at Q code 0, held to 40 dB.
+     - ``kick`` (``decay_common_reset_db``) at every corner
