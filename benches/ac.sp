@@ -4,7 +4,7 @@
 .include bisq_fixture.spice
 vin src 0 dc 0 ac 1
 vcm src_cm 0 0
-.save v(in_p) v(in_n) v(out_p) v(out_n)
+.save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n)
 
 .control
 .include trim.ctl
@@ -12,6 +12,7 @@ vcm src_cm 0 0
 * response at the trimmed codes, 0.5 MHz grid
 ac lin 801 700meg 1100meg
 let gain = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
+let tank_gain = db((v(xdut.tank_p) - v(xdut.tank_n)) / (v(in_p) - v(in_n)))
 let a_g900 = -999
 let a_g890 = -999
 let a_g910 = -999
@@ -20,6 +21,8 @@ let a_fpk = 0
 let a_flo = 0
 let a_fhi = 0
 meas ac a_g900 find gain at=900meg
+let a_t900 = -999
+meas ac a_t900 find tank_gain at=900meg
 meas ac a_g890 find gain at=890meg
 meas ac a_g910 find gain at=910meg
 meas ac a_gpk max gain
@@ -37,10 +40,12 @@ if abs(a_g910 - a_g900) > flatness_db
 end
 let centre_mhz = a_fpk / 1e6
 let centre_error_mhz = abs(a_fpk - 900e6) / 1e6
+let tank_gain_db = a_t900
+let buffer_gain_db = a_g900 - a_t900
 let q_code = trim_q
 let f_code = trim_f
 let f_bracketed = trim_f_bracketed
 let signed_bw_mhz = trim_sbw / 1e6
-print gain_db bw_mhz flatness_db centre_mhz centre_error_mhz q_code f_code f_bracketed
+print gain_db bw_mhz flatness_db centre_mhz centre_error_mhz tank_gain_db buffer_gain_db q_code f_code f_bracketed
 .endc
 .end

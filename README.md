@@ -37,9 +37,38 @@ The circuit is non-inverting from (in_p - in_n) to (out_p - out_n), because the 
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at the corners of the specification, after each bench found its own codes. The runs are the benches named in the first column, as run by `signoff run signoff/bisq.toml` (see CI below). The worst corner is the one the sign-off judges.
+Every figure below comes from one run of `make test` (`signoff run signoff/bisq.toml`) on a clean clone, on the schematic with estimated wire loads, at the four corners of the specification. Each bench found its own codes at each corner. The worst corner is the one that the sign-off judges.
 
-RESULTS_TABLE
+| Figure | Bench | Limit | tt | Worst | Worst corner |
+|---|---|---|---|---|---|
+| gain at 900 MHz | ac | at least 10 dB | 13.04 dB | 12.16 dB | ss_hot |
+| -3 dB bandwidth | ac | at most 36 MHz | 30.26 MHz | 31.97 MHz | ff_cold |
+| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 2.40 dB | 2.40 dB | tt |
+| centre error of the trimmed peak | ac | at most 8 MHz | 4.0 MHz | 4.0 MHz | tt |
+| noise figure at 900 MHz | noise | at most 12 dB | 6.47 dB | 7.91 dB | ss_hot |
+| input 1 dB compression | compression | at least -42 dBm | -30.4 dBm | -33.6 dBm | ss_cold |
+| kick decay in 1 us, trimmed code | kick | at least 40 dB | 209 dB | 206 dB | ff_cold |
+| kick decay in 1 us, one code above | kick | at least 40 dB | 209 dB | 207 dB | ff_cold |
+| kick decay under mismatch, trimmed and one above (10 samples) | kick | at least 40 dB | 209 dB | 209 dB | tt sample 8 |
+| same-sign kick decay, trimmed code | kick | at least 40 dB | 112 dB | 110 dB | ff_cold |
+| same-sign kick decay, Q code 0 | kick | at least 40 dB | 113 dB | 112 dB | ff_cold |
+| gain of a -50 dBm tone, by transient | function | at least 10 dB | 13.06 dB | 12.16 dB | ss_hot |
+| total power | power | at most 32 mW at tt | 20.6 mW | | |
+| smallest current-source margin, Vsd over Vdsat | headroom | at least 0.1 V | 0.25 V | 0.23 V | ss_hot |
+| shifter lag at 900 MHz | shifter | at most 14 deg | 8.7 deg | 10.6 deg | ss_hot |
+
+The decays are far below the solver's floor after 1 us, which is why they read near 200 dB. Every row above is met. The model's agreement, the stretch row on dynamic range and the code register's rows are not measured yet, because those parts are not built, and stand in `signoff/pending`.
+
+The trim settles on these codes, taken from the `ac` bench:
+
+| Corner | Q code | Frequency code | Centre | Bandwidth |
+|---|---|---|---|---|
+| tt (1.8 V, 27 C) | 42 | 7 | 904.0 MHz | 30.26 MHz |
+| ss_hot (1.62 V, 85 C) | 47 | 3 | 900.5 MHz | 30.15 MHz |
+| ss_cold (1.62 V, -40 C) | 39 | 4 | 896.0 MHz | 30.23 MHz |
+| ff_cold (1.98 V, -40 C) | 35 | 13 | 898.0 MHz | 31.97 MHz |
+
+At tt the gain is 2 dB below the plan's 15 dB at the pins. The `ac` bench at tt prints the split: the tank gives 18.3 dB rather than 19 dB, and the buffer gives -5.3 dB (0.54) into the 50 ohm half-load rather than 0.6, because its short-channel followers lose gain to their own output conductance. The compression point is 8 dB better than the plan's -38 dBm, and power is 20.6 mW against 18.5 mW, because the shifters run at 1.0 mA (see `doc/failures.md`).
 
 ## Sign-off
 
@@ -54,7 +83,9 @@ Two commands do all the work from a clean clone:
 
 While you design, run one bench at one corner, for example `signoff sim signoff/bisq.toml ac --corner tt`. `make codestep` runs the Q code step from 31 to 32 at tt, which is a datasheet run and gates nothing.
 
-CI_TIME
+## CI
+
+`.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. A whole run on this 8-core machine took 198 s of wall time, most of it the kick bench at four corners and ten mismatch samples.
 
 ## Layout of the repository
 

@@ -1,29 +1,29 @@
 # Design failures
 
-Each failure met while bringing up the first cut is kept here with its cause and its fix.
+Each failure met while bringing up the first cut is kept here with its cause and its fix. Where a figure came from a scratch run rather than a project bench, the note says so.
 
 ## Common-mode oscillation near 2.6 GHz
 
-The first transient of the whole circuit gave a 900 MHz gain of -2.4 dB where AC analysis gave 13.2 dB. The tank's common mode, (tank_p + tank_n)/2, was oscillating at 2.5 V peak to peak within 10 ns and had pushed the cell gates off. An AC analysis with a common-mode current into both tank nodes showed a net conductance of -4.9 mS at the common-mode resonance (2.6 GHz) at Q code 0 and -4.2 mS at the trimmed code. The source followers of the buffer and the shifters see a capacitive load in common mode, because the 100 ohm load is differential, and so present a negative input conductance there, which one coil half cannot supply.
+The first transient of the whole circuit at tt gave a 900 MHz gain of -2.4 dB where the `ac` bench gave 13.2 dB. The tank's common mode, (tank_p + tank_n)/2, was oscillating at 2.5 V peak to peak within 10 ns and had pushed the cell gates off. A scratch AC analysis at tt, on a copy of the top level that brought the tank nodes out, drove a common-mode current into both tank nodes and found a net conductance of -4.9 mS at the common-mode resonance (2.6 GHz) at Q code 0 and -4.2 mS at the trimmed code. The source followers of the buffer and the shifters see a capacitive load in common mode, because the 100 ohm load is differential, and so present a negative input conductance there, which one coil half cannot supply.
 
-A 40 ohm poly resistor now sits between the coil's centre tap and vss (`bisq_ctdamp`). The differential mode never sees it, because the centre tap is its virtual ground. The same analysis then gives +5.3 mS at Q code 0 and +6.0 mS at the trimmed code. The tank's DC level rises by the tank current times 40 ohm, about 0.1 V, which the PFET drains and the follower headroom absorb.
+A 40 ohm poly resistor now sits between the coil's centre tap and vss (`bisq_ctdamp`). The differential mode never sees it, because the centre tap is its virtual ground. The same scratch analysis then gave +5.3 mS at Q code 0 and +6.0 mS at the trimmed code, and the `kick` bench now shows the same-sign kick decaying by more than 109 dB at every corner. The tank's DC level rises by the tank current times 40 ohm, about 0.1 V, which the PFET drains and the follower headroom absorb.
 
 ## Shifter lag over 14 degrees at ss_hot
 
-With 0.65 mA in each shifter the pole of the shifter path sat at 2.2 GHz at ss_hot, with 14.5 degrees of lag at 900 MHz. Each shifter now runs at 1.0 mA with a 240 um follower, which puts the pole at 3.8 GHz at tt and 3.1 GHz at ss_hot, with 10.6 degrees of lag at ss_hot.
+With 0.65 mA in each shifter the `shifter` bench gave a pole of 2.2 GHz at ss_hot and 14.5 degrees of lag at 900 MHz. Each shifter now runs at 1.0 mA with a 240 um follower. The same bench gives a pole of 3.8 GHz at tt and 3.1 GHz at ss_hot, with 10.6 degrees of lag at ss_hot.
 
 ## Input pair at L 0.15 um loads the tank
 
-pfet_01v8 at L 0.15 um has a gm/gds of only 8 at the input pair's current density, so the pair's output conductance would have added about 0.43 mS to the tank loss. At L 0.25 um its threshold at ss_cold (about 0.93 V) leaves no room for the tail. The pair uses pfet_01v8_lvt at its shortest length, 0.35 um, with a gm/gds near 16.
+Scratch DC sweeps of single devices showed that pfet_01v8 at L 0.15 um has a gm/gds of only 8 at the input pair's current density, so the pair's output conductance would have added about 0.43 mS to the tank loss. At L 0.25 um its threshold at ss_cold (about 0.93 V) leaves no room for the tail. The pair uses pfet_01v8_lvt at its shortest length, 0.35 um, with a gm/gds near 16.
 
 ## Centre frequency high at the middle bank code
 
-With two 0.5 pF fixed MIMs the peak sat at 955 MHz at frequency code 8. The fixed pair is now two 0.62 pF MIMs (17.5 um square), and the trim settles on codes 3 to 13 over the corners.
+With two 0.5 pF fixed MIMs the first `ac` run at tt peaked at 955 MHz at frequency code 8. The fixed pair is now two 0.62 pF MIMs (17.5 um square), and the trim settles on codes 3 to 13 over the corners.
 
 ## Transients too slow with 63 unit cells
 
-Drawn as 63 separate unit cells with their own switches, the array made a 100 ns transient take 57 s, which put the kick bench near half an hour a corner. Each binary weight is now one cell whose devices have 1 to 32 fingers, so every weight keeps its own mismatch draw, and the same transient takes 5 s.
+Drawn as 63 separate unit cells with their own switches, the array made a 100 ns transient at tt take 57 s in a scratch timing run, which put the kick bench near half an hour a corner. Each binary weight is now one cell whose devices have 1 to 32 fingers, so every weight keeps its own mismatch draw, and the same transient takes 5 s.
 
 ## Gain dip of 5.5 dB on a Q code step
 
-A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gives a dip of 0.8 dB that settles within 0.5 dB in 14 ns.
+A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source in a scratch copy left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gives a dip of 0.8 dB that settles within 0.5 dB in 14 ns.
