@@ -9,7 +9,8 @@ T {mirror master, 50 uA from ibias
 12/0.5 is the mirror unit} -60 -300 0 0 0.2 0.2 {}
 T {RC filter on vbp
 20k and 2 pF, corner near 4 MHz} 140 -300 0 0 0.2 0.2 {}
-T {NMOS reference for the sinks} 400 -300 0 0 0.2 0.2 {}
+T {NMOS reference for the sinks
+L 1 so that the 25 and 50 uA sinks match} 400 -300 0 0 0.2 0.2 {}
 T {array tail branch vbq, two tail units
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}

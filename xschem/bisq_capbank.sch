@@ -11,6 +11,9 @@ T {bit k: 2^k units of a 96 fF MIM pair in series,
 48 fF a step; switch 6.25 um a unit, Q near 60
 at code 8; 50k to the inverted bit holds the off
 plates at vdd, so the switch junctions are reverse biased} 300 -300 0 0 0.2 0.2 {}
+T {two inverters a bit: the first drives the plate
+resistors, the second (2/1 um) the switch gate,
+whose 50 um MSB settles well inside a code frame} 800 -360 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=tank_p}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=tank_n}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=f0}
