@@ -34,6 +34,12 @@ meas ac a_fhi when gain=a_g3 fall=1
 * figures
 let gain_db = a_g900
 let bw_mhz = (a_fhi - a_flo) / 1e6
+
+* fail the bandwidth row when either -3 dB point was not found, because a zero would meet it
+if a_flo = 0 | a_fhi = 0
+  echo "note: a -3 dB point was not found, bandwidth set to fail"
+  let bw_mhz = 9999
+end
 let flatness_db = abs(a_g890 - a_g900)
 if abs(a_g910 - a_g900) > flatness_db
   let flatness_db = abs(a_g910 - a_g900)
@@ -45,7 +51,6 @@ let buffer_gain_db = a_g900 - a_t900
 let q_code = trim_q
 let f_code = trim_f
 let f_bracketed = trim_f_bracketed
-let signed_bw_mhz = trim_sbw / 1e6
 print gain_db bw_mhz flatness_db centre_mhz centre_error_mhz tank_gain_db buffer_gain_db q_code f_code f_bracketed
 .endc
 .end

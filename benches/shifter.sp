@@ -15,7 +15,8 @@ ac dec 200 100meg 20g
 let sh_ratio = (v(xdut.ls_p) - v(xdut.ls_n)) / (v(xdut.tank_p) - v(xdut.tank_n))
 let sh_mag_db = db(sh_ratio)
 let sh_phase_deg = cph(sh_ratio) * 180 / pi
-let sh_ph900 = 999
+* start the phase at -999 deg, so that a failed measure fails the lag row
+let sh_ph900 = -999
 let sh_db900 = -999
 let sh_db100 = -999
 meas ac sh_ph900 find sh_phase_deg at=900meg

@@ -59,6 +59,8 @@ Every figure below comes from one run of `make test` (`signoff run signoff/bisq.
 
 The decays are far below the solver's floor after 1 us, which is why they read near 200 dB. Every row above is met. The model's agreement, the stretch row on dynamic range and the code register's rows are not measured yet, because those parts are not built, and stand in `signoff/pending`.
 
+BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks.
+
 The trim settles on these codes, taken from the `ac` bench:
 
 | Corner | Q code | Frequency code | Centre | Bandwidth |

@@ -6,7 +6,7 @@ Each failure met while bringing up the first cut is kept here with its cause and
 
 The first transient of the whole circuit at tt gave a 900 MHz gain of -2.4 dB where the `ac` bench gave 13.2 dB. The tank's common mode, (tank_p + tank_n)/2, was oscillating at 2.5 V peak to peak within 10 ns and had pushed the cell gates off. A scratch AC analysis at tt, on a copy of the top level that brought the tank nodes out, drove a common-mode current into both tank nodes and found a net conductance of -4.9 mS at the common-mode resonance (2.6 GHz) at Q code 0 and -4.2 mS at the trimmed code. The source followers of the buffer and the shifters see a capacitive load in common mode, because the 100 ohm load is differential, and so present a negative input conductance there, which one coil half cannot supply.
 
-A 40 ohm poly resistor now sits between the coil's centre tap and vss (`bisq_ctdamp`). The differential mode never sees it, because the centre tap is its virtual ground. The same scratch analysis then gave +5.3 mS at Q code 0 and +6.0 mS at the trimmed code, and the `kick` bench now shows the same-sign kick decaying by more than 109 dB at every corner. The tank's DC level rises by the tank current times 40 ohm, about 0.1 V, which the PFET drains and the follower headroom absorb.
+A 40 ohm poly resistor now sits between the coil's centre tap and vss (`bisq_ctdamp`). The differential mode never sees it, because the centre tap is its virtual ground. The same scratch analysis then gave +5.3 mS at Q code 0 and +6.0 mS at the trimmed code, and the `kick` bench now shows the same-sign kick decaying by more than 109 dB at every corner. The tank's DC level rises by the tank current times 40 ohm. A scratch operating point at tt and the trimmed codes gives 0.109 V on the tank nodes, which the PFET drains and the follower headroom absorb (the `headroom` bench keeps every current source at least 0.23 V above its Vdsat).
 
 ## Shifter lag over 14 degrees at ss_hot
 
