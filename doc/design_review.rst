@@ -57,7 +57,8 @@ that covers it now. Where the covering part is not built yet, the finding is lis
      - The CPU budget left out the compression search and the planted faults.
      - minor
      - Faults are aimed at the ``ac`` bench, and the cells are drawn with binary weights as
-       fingers, which made a transient ten times faster than 63 separate unit cells.
+       fingers, which in a scratch timing run made a transient ten times faster than 63
+       separate unit cells (see the design failure notes).
      - CI's wall time, written in the README
    * - R7
      - Switching on the MSB cell ties its tail gate to the bias line and dips every mirrored
