@@ -87,7 +87,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone on this 8-core machine took 227 s of wall time, most of it the kick bench at four corners and ten mismatch samples.
+`.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone on this 8-core machine took 222 s of wall time, most of it the kick bench at four corners and ten mismatch samples.
 
 ## Layout of the repository
 
