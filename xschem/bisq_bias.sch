@@ -11,14 +11,16 @@ T {RC filter on vbp
 20k and 2 pF, corner near 4 MHz} 140 -300 0 0 0.2 0.2 {}
 T {NMOS reference for the sinks
 L 1 so that the 25 and 50 uA sinks match} 400 -300 0 0 0.2 0.2 {}
-T {array tail branch vbq, two tail units
+T {array tail branch vbq, 1.75 tail units,
+so a unit tail carries 29 uA; two units
+left ff_hot at Q code 59 of 63
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}
 T {cell gate replica: two unit cell devices at
-the unit current density, source one headroom
+12.5 uA, near the 14.5 uA of a unit device, source one headroom
 drop below vdd, so every tail keeps about
 0.45 V across it} 1100 -300 0 0 0.2 0.2 {}
-T {input gate replica: 1/32 of an input device
+T {input gate replica: 1/40 of an input device
 at 25 uA, same headroom for the input tail} 1500 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -400 -270 0 0 {name=p2 lab=vbp}
@@ -94,7 +96,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l17 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M4
 L=0.5
-W=16
+W=14
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

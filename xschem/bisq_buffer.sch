@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {BISQ output buffer} -460 -420 0 0 0.5 0.5 {}
-T {source followers into the mixer, 3 mA each
-gm near 30 mS for a gain of 0.6 into 50 ohm
+T {source followers into the mixer, 4 mA each
+3 mA gave 0.50 into 50 ohm at ff_hot, 4 mA gives 0.55
 pfet_01v8 at L 0.15: least gate load on the tank
 for this gm; its low gds costs only 0.04 of gain
 well tied to the source} -60 80 0 0 0.2 0.2 {}
-T {60 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
+T {80 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=tank_p}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=tank_n}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=out_p}
@@ -20,8 +20,8 @@ C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M1
 L=0.15
-W=576
-nf=48
+W=768
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,8 +38,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=out_p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=out_p}
 C {sky130_fd_pr/pfet_01v8.sym} 200 0 0 0 {name=M2
 L=0.15
-W=576
-nf=48
+W=768
+nf=64
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -56,8 +56,8 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=out_n}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=out_n}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
 L=0.5
-W=720
-nf=60
+W=960
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -74,8 +74,8 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M4
 L=0.5
-W=720
-nf=60
+W=960
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -7,8 +7,8 @@ E {}
 T {BISQ capacitor bank} -460 -420 0 0 0.5 0.5 {}
 T {fixed MIM pair, drawn antiparallel
 so the bottom-plate parasitics balance} -60 -300 0 0 0.2 0.2 {}
-T {bit k: 2^k units of a 96 fF MIM pair in series,
-48 fF a step; switch 6.25 um a unit, Q near 60
+T {bit k: 2^k units of a 112 fF MIM pair in series,
+56 fF a step, so the five corners span 9 codes; switch 6.25 um a unit, Q near 60
 at code 8; 50k to the inverted bit holds the off
 plates at vdd, so the switch junctions are reverse biased} 300 -300 0 0 0.2 0.2 {}
 T {two inverters a bit: the first drives the plate
@@ -22,16 +22,16 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=f2}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=f3}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=17.5 L=17.5 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=16.2 L=16.2 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l2 lab=tank_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=17.5 L=17.5 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=16.2 L=16.2 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l3 lab=tank_n}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l4 lab=tank_p}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C10 W=6.8 L=6.8 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C10 W=7.3 L=7.3 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 300 -30 0 0 {name=l10 lab=tank_p}
 C {devices/lab_pin.sym} 300 30 0 0 {name=l11 lab=plate_p0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C11 W=6.8 L=6.8 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 400 0 0 0 {name=C11 W=7.3 L=7.3 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 400 -30 0 0 {name=l12 lab=tank_n}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l13 lab=plate_n0}
 C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=M10
@@ -140,10 +140,10 @@ C {devices/lab_pin.sym} 920 70 0 0 {name=l36 lab=f0_on}
 C {devices/lab_pin.sym} 880 100 0 0 {name=l37 lab=f0_b}
 C {devices/lab_pin.sym} 920 130 0 0 {name=l38 lab=vss}
 C {devices/lab_pin.sym} 920 100 0 0 {name=l39 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C12 W=6.8 L=6.8 MF=2 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=C12 W=7.3 L=7.3 MF=2 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1000 -30 0 0 {name=l40 lab=tank_p}
 C {devices/lab_pin.sym} 1000 30 0 0 {name=l41 lab=plate_p1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C13 W=6.8 L=6.8 MF=2 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 0 0 0 {name=C13 W=7.3 L=7.3 MF=2 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1100 -30 0 0 {name=l42 lab=tank_n}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l43 lab=plate_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=M11
@@ -252,10 +252,10 @@ C {devices/lab_pin.sym} 1620 70 0 0 {name=l66 lab=f1_on}
 C {devices/lab_pin.sym} 1580 100 0 0 {name=l67 lab=f1_b}
 C {devices/lab_pin.sym} 1620 130 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 1620 100 0 0 {name=l69 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C14 W=6.8 L=6.8 MF=4 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C14 W=7.3 L=7.3 MF=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l70 lab=tank_p}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l71 lab=plate_p2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C15 W=6.8 L=6.8 MF=4 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=C15 W=7.3 L=7.3 MF=4 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1800 -30 0 0 {name=l72 lab=tank_n}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l73 lab=plate_n2}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 200 0 0 {name=M12
@@ -364,10 +364,10 @@ C {devices/lab_pin.sym} 2320 70 0 0 {name=l96 lab=f2_on}
 C {devices/lab_pin.sym} 2280 100 0 0 {name=l97 lab=f2_b}
 C {devices/lab_pin.sym} 2320 130 0 0 {name=l98 lab=vss}
 C {devices/lab_pin.sym} 2320 100 0 0 {name=l99 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C16 W=6.8 L=6.8 MF=8 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 0 0 0 {name=C16 W=7.3 L=7.3 MF=8 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 2400 -30 0 0 {name=l100 lab=tank_p}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l101 lab=plate_p3}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C17 W=6.8 L=6.8 MF=8 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 0 0 0 {name=C17 W=7.3 L=7.3 MF=8 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 2500 -30 0 0 {name=l102 lab=tank_n}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l103 lab=plate_n3}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 200 0 0 {name=M13

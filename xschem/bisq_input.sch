@@ -6,12 +6,13 @@ S {}
 E {}
 T {BISQ input pair} -460 -420 0 0 0.5 0.5 {}
 T {PFET common-source pair, drains crossed
-gm 7 mS a device at 0.8 mA, Vov about 0.2 V
+gm near 8.5 mS a device at 1.0 mA, Vov about 0.2 V;
+1.0 rather than 0.8 mA buys 1.9 dB of gain for ff_hot
 L 0.35: pfet_01v8 at L 0.15 has gm/gds of 8
 and would double the tank loss
 well tied to the shared tail} -60 80 0 0 0.2 0.2 {}
-T {shared tail, 1.6 mA
-32 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
+T {shared tail, 2.0 mA
+40 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
 T {gate bias from vgi
 10k keeps its noise 1 % of the source} 400 -120 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in_p}
@@ -24,8 +25,8 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.35
-W=200
-nf=20
+W=250
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -42,8 +43,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=tail}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2
 L=0.35
-W=200
-nf=20
+W=250
+nf=25
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -60,8 +61,8 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=M3
 L=0.5
-W=384
-nf=32
+W=480
+nf=40
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
