@@ -98,3 +98,47 @@ that covers it now. Where the covering part is not built yet, the finding is lis
      - serious
      - The same-sign kick also runs at Q code 0, held to 40 dB.
      - ``kick`` (``decay_common_reset_db``) at every corner
+   * - T1
+     - With the coil's halves coupled (k 0.5), the same-sign kick read 38 dB at tt and
+       19 dB at ff_cold against the 40 dB row.
+     - serious
+     - The coil model states its coupling (``coil_k``, 0 to 0.7, default 0.7, the lowest
+       figure of the sweep) with the differential 16 nH and Q 8 held. The low readings came
+       from the simulator, not the circuit. Drawn with a K element, every transient that
+       followed another transient started from a false operating point (tank nodes at
+       -0.55 V), and the figure read the tank's slow return to its bias. The coupling is now
+       drawn as its exact tee, and the same-sign kick reads over 100 dB for every k at tt,
+       ff_hot and ff_cold. The centre-tap resistor stays, and no other circuit change was
+       needed.
+     - ``kick`` (``decay_common_db``, ``decay_common_reset_db``) at every corner at k 0.7,
+       and the k sweep of ``make crossings``
+   * - T2
+     - ff at 1.62 V and 85 C, with passives low, gave the lowest gain (11.0 dB) and no
+       corner saw it.
+     - serious
+     - ff_hot is a corner of every row. The input pair now runs at 1.0 mA a side and each
+       buffer follower at 4 mA, and each array tail at 29 uA, which lifts ff_hot to 13.6 dB
+       on the schematic, for 4.6 mW more power (25.2 mW at tt).
+     - every row at ff_hot
+   * - T3
+     - Passives crossed against transistors set the input tail's margin (0.13 V at ss,
+       85 C, passives low).
+     - minor
+     - No change needed. The crossing runs repeat the ``ac``, ``headroom`` and ``shifter``
+       benches at the three crossings, on the schematic and on the extracted core.
+     - ``make crossings``, recorded in the crossing notes
+   * - T4
+     - The kick rows read near 200 dB, the solver's floor, so they cannot tell a marginal
+       design from a sound one.
+     - minor
+     - The ``ac`` bench searches, at the trimmed frequency code, for the first Q code whose
+       resonance grows (phase rising through the peak) and prints its distance from the
+       trimmed code.
+     - ``ac`` (``q_margin_codes`` at least 4) at every corner
+   * - T5
+     - The bank kept two or three codes at each end on the schematic, before extraction and
+       the coil's own capacitance.
+     - minor
+     - The bank step is 56 fF (7.3 um units), so the five corners span 9 codes, and the
+       fixed pair is trimmed on the extracted core.
+     - ``ac`` (``f_reserve_codes`` at least 2) at every corner
