@@ -27,3 +27,13 @@ Drawn as 63 separate unit cells with their own switches, the array made a 100 ns
 ## Gain dip of 5.5 dB on a Q code step
 
 A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source in a scratch copy left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gives a dip of 0.8 dB that settles within 0.5 dB in 14 ns.
+
+## Same-sign kick read low with a coupled coil
+
+With the coil's halves coupled by a K element (k 0.5), the `kick` bench read a same-sign decay of 36.5 dB at tt. A scratch copy of that run, which wrote the tank's common mode to a file, showed no ringing at all. The tank's mean level crept from 0.116 V to 0.129 V over the 300 ns window, and the figure read that slow return. The same common-mode step run as the first transient of a session gave a steady 0.1312 V and 110 dB. A scratch operating point taken after a short transient put the tank nodes at -0.548 V, against 0.131 V before it. In this ngspice, a K element leaves a false starting point for every analysis after a transient.
+
+The coil model now draws the coupling as its exact tee (each half 8 nH, -M in the centre branch), which gives the same 16 nH differential and (1 - k) common-mode inductance without a K element. The `kick` bench then reads 101 to 116 dB for k of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold (`signoff sim signoff/bisq.toml kick --at coil_k=0,0.35,0.7`). A scratch AC run at tt that drove equal currents into both tank nodes found the common-mode resonance at 2.2 to 2.7 GHz with a Q of 3.2 at k 0 and 1.6 at k 0.35, and no half-power points at k 0.7, so the 40 ohm centre-tap resistor damps the common mode over the whole range.
+
+## Gain of 11 dB at ff_hot
+
+At ff, 1.62 V and 85 C the first cut gave 11.0 dB, with 17.0 dB from the tank and -6.05 dB from the buffer, and the Q search stopped at code 54 of 63. The buffer followers lose gain at low supply, and the tank gain at a fixed bandwidth follows the input gm alone. The input pair now runs at 1.0 mA a side (W 250 um), each buffer follower at 4 mA, and the array's tail branch at 29 uA a unit, and ff_hot gives 13.6 dB at Q code 55 (`ac` bench, schematic). Power at tt rose from 20.6 to 25.2 mW (`power` bench).
