@@ -3,12 +3,13 @@
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank bisq_ctdamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists signoff test codestep crossings crossings-corners crossings-coupling clean
+.PHONY: all netlists layout extract signoff test codestep crossings crossings-corners crossings-coupling clean
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/bisq_core.spice
 
 # xschem needs HOME/.xschem, and runs side by side only with the undo buffer in memory.
 # It writes no parameters on a top-level .subckt line, so the negcell's weight default
@@ -20,23 +21,47 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 	sed -i 's/^\.subckt bisq_negcell .*/& weight=1/' $@
 
-signoff: netlists
+# The drawn core is checked against one file that holds its leaf cells too.
+build/xschem/bisq_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/bisq_core.spice
+	cat $^ > $@
+
+# The core is drawn by one Magic session that sources every block's script.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/bisq_core.mag
+
+build/layout/bisq_core.mag: $(wildcard layout/*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bisq_core.tcl </dev/null
+	@test -s $@
+
+# Fingers of the extraction are merged as the schematic draws them (W and nf of a device),
+# because 657 separate fingers made transients more than ten times slower.
+extract: build/extracted/bisq_core_merged.spice
+
+build/extracted/bisq_core.spice: build/layout/bisq_core.mag build/xschem/bisq_core.spice
+	signoff extract flow/bisq_core_extract.toml bisq_core
+
+build/extracted/bisq_core_merged.spice: build/extracted/bisq_core.spice flow/merge_fingers.py
+	python3 flow/merge_fingers.py $< $@
+
+signoff: netlists layout extract
 	signoff run signoff/bisq.toml
 
 test: signoff
 
 # Q code step from 31 to 32 while receiving, a datasheet run
-codestep: netlists
+codestep: netlists extract
 	signoff sim signoff/bisq.toml codestep --corner tt
 
 # Crossing corners and the coil coupling sweep, outside CI
 # Run it as make -k crossings, so that a missed row in one part does not stop the other.
 crossings: crossings-corners crossings-coupling
 
-crossings-corners: netlists
+crossings-corners: netlists extract
 	signoff sim benches/crossings/bisq_crossings.toml ac headroom shifter --samples 0 --out build/crossings/corners
 
-crossings-coupling: netlists
+crossings-coupling: netlists extract
 	signoff sim signoff/bisq.toml kick --corner tt,ff_hot,ff_cold --samples 0 --at coil_k=0,0.35,0.7 --out build/crossings/coupling
 
 clean:

@@ -6,43 +6,45 @@ vin src 0 dc 0 ac 1
 vcm src_cm 0 0
 
 * sense replicas of the core's current sources
-* An extracted core renumbers its devices, so each core source is mirrored here by one
+* The extracted core renumbers its devices, so each core source is mirrored here by one
 * finger of the same device and length, whose gate and drain follow the core's own nodes
 * through unity buffers and draw nothing from them. Its vdsat is the core finger's.
+* Core nets carry their extracted names (xinput_tail for xinput.tail), so this bench
+* runs on the drawn core only.
 einput_g input_g 0 xdut.vbp 0 1
-einput_d input_d 0 xdut.xcore.xinput.tail 0 1
+einput_d input_d 0 xdut.xcore.xinput_tail 0 1
 xinput_ref input_d input_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-eshift_p_d shift_p_d 0 xdut.xcore.xshifter.follower_p 0 1
+eshift_p_d shift_p_d 0 xdut.xcore.xshifter_follower_p 0 1
 xshift_p_ref shift_p_d input_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
-eshift_n_d shift_n_d 0 xdut.xcore.xshifter.follower_n 0 1
+eshift_n_d shift_n_d 0 xdut.xcore.xshifter_follower_n 0 1
 xshift_n_ref shift_n_d input_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=12 nf=1
 + ad=3.48 as=3.48 pd=24.58 ps=24.58
 ecell_g cell_g 0 xdut.vbq 0 1
-ecell0_d cell0_d 0 xdut.xcore.xcell0.tail 0 1
+ecell0_d cell0_d 0 xdut.xcore.xcell0_tail 0 1
 xcell0_ref cell0_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-ecell1_d cell1_d 0 xdut.xcore.xcell1.tail 0 1
+ecell1_d cell1_d 0 xdut.xcore.xcell1_tail 0 1
 xcell1_ref cell1_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-ecell2_d cell2_d 0 xdut.xcore.xcell2.tail 0 1
+ecell2_d cell2_d 0 xdut.xcore.xcell2_tail 0 1
 xcell2_ref cell2_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-ecell3_d cell3_d 0 xdut.xcore.xcell3.tail 0 1
+ecell3_d cell3_d 0 xdut.xcore.xcell3_tail 0 1
 xcell3_ref cell3_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-ecell4_d cell4_d 0 xdut.xcore.xcell4.tail 0 1
+ecell4_d cell4_d 0 xdut.xcore.xcell4_tail 0 1
 xcell4_ref cell4_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
-ecell5_d cell5_d 0 xdut.xcore.xcell5.tail 0 1
+ecell5_d cell5_d 0 xdut.xcore.xcell5_tail 0 1
 xcell5_ref cell5_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .save v(in_p) v(in_n) v(out_p) v(out_n)
-+ v(xdut.xcore.xinput.tail) v(xdut.xcore.xshifter.follower_p) v(xdut.xcore.xshifter.follower_n)
-+ v(xdut.xcore.xcell0.tail) v(xdut.xcore.xcell1.tail) v(xdut.xcore.xcell2.tail)
-+ v(xdut.xcore.xcell3.tail) v(xdut.xcore.xcell4.tail) v(xdut.xcore.xcell5.tail)
++ v(xdut.xcore.xinput_tail) v(xdut.xcore.xshifter_follower_p) v(xdut.xcore.xshifter_follower_n)
++ v(xdut.xcore.xcell0_tail) v(xdut.xcore.xcell1_tail) v(xdut.xcore.xcell2_tail)
++ v(xdut.xcore.xcell3_tail) v(xdut.xcore.xcell4_tail) v(xdut.xcore.xcell5_tail)
 + v(xdut.vbq) v(xdut.vgc) v(xdut.vgi)
 + @m.xinput_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xshift_p_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xshift_n_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
@@ -60,17 +62,17 @@ xcell5_ref cell5_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 tran 5p 100n 0 25p
 
 * margins, Vsd or Vds over vdsat
-let h_input_m = vddc - v(xdut.xcore.xinput.tail) - @m.xinput_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_shift_p_m = vddc - v(xdut.xcore.xshifter.follower_p) - @m.xshift_p_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_shift_n_m = vddc - v(xdut.xcore.xshifter.follower_n) - @m.xshift_n_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_input_m = vddc - v(xdut.xcore.xinput_tail) - @m.xinput_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_shift_p_m = vddc - v(xdut.xcore.xshifter_follower_p) - @m.xshift_p_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_shift_n_m = vddc - v(xdut.xcore.xshifter_follower_n) - @m.xshift_n_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let h_buffer_p_m = vddc - v(out_p) - @m.xdut.xbuffer.xm3.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let h_buffer_n_m = vddc - v(out_n) - @m.xdut.xbuffer.xm4.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_cell0_m = vddc - v(xdut.xcore.xcell0.tail) - @m.xcell0_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_cell1_m = vddc - v(xdut.xcore.xcell1.tail) - @m.xcell1_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_cell2_m = vddc - v(xdut.xcore.xcell2.tail) - @m.xcell2_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_cell3_m = vddc - v(xdut.xcore.xcell3.tail) - @m.xcell3_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_cell4_m = vddc - v(xdut.xcore.xcell4.tail) - @m.xcell4_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let h_cell5_m = vddc - v(xdut.xcore.xcell5.tail) - @m.xcell5_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell0_m = vddc - v(xdut.xcore.xcell0_tail) - @m.xcell0_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell1_m = vddc - v(xdut.xcore.xcell1_tail) - @m.xcell1_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell2_m = vddc - v(xdut.xcore.xcell2_tail) - @m.xcell2_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell3_m = vddc - v(xdut.xcore.xcell3_tail) - @m.xcell3_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell4_m = vddc - v(xdut.xcore.xcell4_tail) - @m.xcell4_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_cell5_m = vddc - v(xdut.xcore.xcell5_tail) - @m.xcell5_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let h_bias5_m = v(xdut.vbq) - @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let h_bias7_m = v(xdut.vgc) - @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
 let h_bias9_m = v(xdut.vgi) - @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vdsat]

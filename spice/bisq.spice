@@ -7,6 +7,5 @@ xcoil tank_p tank_n center bisq_coil
 xdamp center vss bisq_ctdamp
 xbuffer tank_p tank_n out_p out_n vbp vdd vss bisq_buffer
 xbias ibias vbp vbq vgi vgc vdd vss bisq_bias
-xwires tank_p tank_n ls_p ls_n vbq vss bisq_wires
 xleads tank_p tank_n in_p in_n out_p out_n vss bisq_leads
 .ends bisq

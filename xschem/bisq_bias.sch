@@ -96,7 +96,7 @@ C {devices/lab_pin.sym} 420 30 0 0 {name=l16 lab=vss}
 C {devices/lab_pin.sym} 420 0 0 0 {name=l17 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 -200 0 0 {name=M4
 L=0.5
-W=14
+W=12
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
