@@ -5,7 +5,7 @@ CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract signoff test codestep crossings crossings-corners crossings-coupling clean
+.PHONY: all netlists layout extract layout-png signoff test codestep crossings crossings-corners crossings-coupling clean
 
 all: netlists
 
@@ -44,6 +44,11 @@ build/extracted/bisq_core.spice: build/layout/bisq_core.mag build/xschem/bisq_co
 
 build/extracted/bisq_core_merged.spice: build/extracted/bisq_core.spice flow/merge_fingers.py
 	python3 flow/merge_fingers.py $< $@
+
+# Picture of the drawn core for the datasheet, committed as doc/bisq_core_layout.png
+layout-png: build/layout/bisq_core.mag
+	klayout -zz -r layout/plot_core.py -rd gds=build/layout/bisq_core.gds \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/bisq_core_layout.png
 
 signoff: netlists layout extract
 	signoff run signoff/bisq.toml

@@ -2,7 +2,7 @@
 
 # MIM sizes in um. A retuned fixed size must be copied to C1 and C2 in
 # xschem/bisq_capbank.sch, or LVS will fail.
-set bank_fixed_size 14.2
+set bank_fixed_size 14.7
 set bank_unit_size 7.3
 
 namespace eval capbank {

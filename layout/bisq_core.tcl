@@ -6,16 +6,27 @@ foreach block {bisq_input bisq_shifter bisq_array bisq_capbank} {
 }
 
 namespace eval bisq_core {
-    # Block origins in um. The array runs the core's width, the input pair and the
-    # shifters sit below it and the bank above it.
-    variable input_at {25 10}
-    variable shifter_at {125 10}
-    variable array_at {10 59}
-    variable bank_at {79 92}
+    # The array runs the core's width. The shifters sit under its west end, where the
+    # array takes its gate lines, so that those lines stay short, and the input pair
+    # sits beside them. The bank is placed above the array.
+    variable front_y 10
+    variable shifter_x 14
+    variable gap 10
+    variable array_x 10
+    variable bank_x 79
+    variable pitch 2.0
 
     # Supply trunks in um, outside every block
     variable vss_trunk {2 5}
     variable vdd_trunk {254 257}
+
+    # Block pins drawn on met3, which leave their block through a via
+    variable met3_pins {
+        bisq_input {in_p in_n vgi}
+        bisq_shifter {ls_p ls_n vss}
+        bisq_array {vdd}
+        bisq_capbank {tank_p tank_n f0 f1 f2 f3}
+    }
 }
 
 proc bisq_core::um {value} {
@@ -73,145 +84,178 @@ proc bisq_core::pin {name layer x1 y1 x2 y2} {
     port make
 }
 
-# Read a block's pin rectangle in um, because the bank's pins move with its fixed size
-proc bisq_core::pin_of {cell name} {
+
+# Read a block's size and pin rectangles in um from the drawn block
+proc bisq_core::read_block {cell names} {
+    variable blocks
     load $cell
-    findlabel $name
-    return [lmap value [box values] {expr {$value / 200.0}}]
+    select top cell
+    dict set blocks $cell size [lrange [lmap value [box values] {expr {$value / 200.0}}] 2 3]
+    foreach name $names {
+        findlabel $name
+        dict set blocks $cell $name [lmap value [box values] {expr {$value / 200.0}}]
+    }
 }
 
-proc bisq_core::place {cell at} {
-    box 0 0 0 0
-    getcell $cell child 0 0 parent [um [lindex $at 0]] [um [lindex $at 1]]
-    identify ${cell}_0
+# Pin rectangle of a placed block in core coordinates
+proc bisq_core::at {cell name} {
+    variable blocks
+    variable origin
+    lassign [dict get $origin $cell] x0 y0
+    lassign [dict get $blocks $cell $name] x1 y1 x2 y2
+    return [list [expr {$x0 + $x1}] [expr {$y0 + $y1}] [expr {$x0 + $x2}] [expr {$y0 + $y2}]]
+}
+
+# Take a block pin to a bus, from whichever edge it stands on
+proc bisq_core::connect {cell name y_bus} {
+    variable met3_pins
+    lassign [at $cell $name] x1 y1 x2 y2
+    set edge [expr {$y_bus < $y1 ? $y1 : $y2}]
+    if {$name in [dict get $met3_pins $cell]} {
+        reach $x1 $x2 $edge $y_bus
+    } else {
+        drop $x1 $x2 $edge $y_bus
+    }
+}
+
+# Label a core port over a block pin
+proc bisq_core::port_on {port cell name} {
+    variable met3_pins
+    set layer [expr {$name in [dict get $met3_pins $cell] ? "metal3" : "metal2"}]
+    pin $port $layer {*}[at $cell $name]
 }
 
 proc bisq_core::draw {} {
-    variable input_at
-    variable shifter_at
-    variable array_at
-    variable bank_at
+    variable front_y
+    variable shifter_x
+    variable gap
+    variable array_x
+    variable bank_x
+    variable pitch
     variable vss_trunk
     variable vdd_trunk
+    variable blocks
+    variable origin
 
-    foreach name {tank_p tank_n vdd vss f0 f1 f2 f3} {
-        dict set bank_pins $name [pin_of bisq_capbank $name]
-    }
+    # Read the blocks
+    set blocks {}
+    read_block bisq_input {tank_p tank_n in_p in_n vbp vgi vdd vss}
+    read_block bisq_shifter {tank_p tank_n ls_p ls_n vbp vgc vdd vss}
+    read_block bisq_array {tank_p tank_n ls_p ls_n vbq vdd vss q0 q1 q2 q3 q4 q5}
+    read_block bisq_capbank {tank_p tank_n vdd vss f0 f1 f2 f3}
+
+    # Place the front row, then the array over six bus tracks, then the bank over four
+    lassign [dict get $blocks bisq_shifter size] shifter_w shifter_h
+    lassign [dict get $blocks bisq_input size] input_w input_h
+    lassign [dict get $blocks bisq_array size] array_w array_h
+    set input_x [expr {$shifter_x + $shifter_w + $gap}]
+    set front_top [expr {$front_y + max($shifter_h, $input_h)}]
+    set array_y [expr {$front_top + 5.0 + 5 * $pitch}]
+    set bank_y [expr {$array_y + $array_h + 4.3 + 3 * $pitch}]
+    set origin [dict create \
+        bisq_shifter [list $shifter_x $front_y] bisq_input [list $input_x $front_y] \
+        bisq_array [list $array_x $array_y] bisq_capbank [list $bank_x $bank_y]]
 
     catch {cellname delete bisq_core}
     cellname create bisq_core
     load bisq_core
     snap internal
     puts "bisq_core: placing blocks"
-    place bisq_input $input_at
-    place bisq_shifter $shifter_at
-    place bisq_array $array_at
-    place bisq_capbank $bank_at
+    dict for {cell at} $origin {
+        box 0 0 0 0
+        getcell $cell child 0 0 parent [um [lindex $at 0]] [um [lindex $at 1]]
+        identify ${cell}_0
+    }
 
-    lassign $input_at xi yi
-    lassign $shifter_at xs ys
-    lassign $array_at xa ya
-
-    # Bottom channel: vss, vdd and vbp under the input pair and the shifters
+    # Bottom channel: vss, vdd and vbp under the front row
     puts "bisq_core: bottom channel"
-    set vss_y 1.4
-    set vdd_y 3.4
-    set vbp_y 5.4
-    bus [lindex $vss_trunk 0] [expr {$xs + 53.6}] $vss_y
-    bus [expr {$xi + 52.4}] [lindex $vdd_trunk 1] $vdd_y
-    bus [expr {$xi + 36.4}] [expr {$xs + 59.6}] $vbp_y
-    drop [expr {$xi + 64.4}] [expr {$xi + 65.6}] $yi $vss_y
-    drop [expr {$xi + 52.4}] [expr {$xi + 53.6}] $yi $vdd_y
-    drop [expr {$xi + 36.4}] [expr {$xi + 37.6}] $yi $vbp_y
-    reach [expr {$xs + 52.4}] [expr {$xs + 53.6}] $ys $vss_y
-    drop [expr {$xs + 46.4}] [expr {$xs + 47.6}] $ys $vdd_y
-    drop [expr {$xs + 58.4}] [expr {$xs + 59.6}] $ys $vbp_y
+    set vbp_y [expr {$front_y - 2.2}]
+    set low_vdd_y [expr {$vbp_y - $pitch}]
+    set low_vss_y [expr {$vbp_y - 2 * $pitch}]
+    bus [lindex $vss_trunk 0] [lindex [at bisq_input vss] 2] $low_vss_y
+    bus [lindex [at bisq_shifter vdd] 0] [lindex $vdd_trunk 1] $low_vdd_y
+    bus [lindex [at bisq_shifter vbp] 0] [lindex [at bisq_input vbp] 2] $vbp_y
+    foreach cell {bisq_shifter bisq_input} {
+        connect $cell vss $low_vss_y
+        connect $cell vdd $low_vdd_y
+        connect $cell vbp $vbp_y
+    }
 
-    # Middle channel: tank, shifter outputs and supplies between the front row and the array
+    # Middle channel: tank lines, then vss, then the shifter outputs and vdd under the array.
+    # vss keeps the gate lines off the tank lines, and each pair runs over one span.
     puts "bisq_core: middle channel"
-    set vss_y [expr {$ya - 12.6}]
-    set tank_p_y [expr {$ya - 10.6}]
-    set tank_n_y [expr {$ya - 8.6}]
-    set ls_p_y [expr {$ya - 6.6}]
-    set ls_n_y [expr {$ya - 4.6}]
-    set vdd_y [expr {$ya - 2.6}]
-    set front_top_input [expr {$yi + 30.0}]
-    set front_top_shifter [expr {$ys + 34.0}]
-
-    # Run both lines of each pair over the same span, so that they load it alike
-    set tank_x1 [expr {$xa + 3.0}]
-    set tank_x2 [expr {$xs + 64.1}]
+    set tank_p_y [expr {$front_top + 2.2}]
+    set tank_n_y [expr {$tank_p_y + $pitch}]
+    set vss_y [expr {$tank_p_y + 2 * $pitch}]
+    set ls_p_y [expr {$tank_p_y + 3 * $pitch}]
+    set ls_n_y [expr {$tank_p_y + 4 * $pitch}]
+    set vdd_y [expr {$tank_p_y + 5 * $pitch}]
+    set tank_x1 [lindex [at bisq_array tank_p] 0]
+    set tank_x2 [lindex [at bisq_input tank_n] 2]
+    set ls_x1 [lindex [at bisq_array ls_p] 0]
+    set ls_x2 [lindex [at bisq_shifter ls_n] 2]
     bus $tank_x1 $tank_x2 $tank_p_y
     bus $tank_x1 $tank_x2 $tank_n_y
-    bus [expr {$xa + 5.8}] [expr {$xs + 91.36}] $ls_p_y
-    bus [expr {$xa + 5.8}] [expr {$xs + 91.36}] $ls_n_y
-    bus [lindex $vss_trunk 0] [expr {$xa + 11.0}] $vss_y
-    bus [expr {$xa + 0.6}] [lindex $vdd_trunk 1] $vdd_y
-
-    drop [expr {$xa + 3.0}] [expr {$xa + 4.0}] $ya $tank_p_y
-    drop [expr {$xa + 4.4}] [expr {$xa + 5.4}] $ya $tank_n_y
-    drop [expr {$xa + 5.8}] [expr {$xa + 6.8}] $ya $ls_p_y
-    drop [expr {$xa + 7.2}] [expr {$xa + 8.2}] $ya $ls_n_y
-    drop [expr {$xa + 10.0}] [expr {$xa + 11.0}] $ya $vss_y
-    reach [expr {$xa + 1.1}] [expr {$xa + 2.1}] $ya $vdd_y
-
-    drop [expr {$xi + 9.2}] [expr {$xi + 10.4}] $front_top_input $tank_p_y
-    drop [expr {$xi + 79.6}] [expr {$xi + 80.8}] $front_top_input $tank_n_y
-    drop [expr {$xs + 41.9}] [expr {$xs + 43.1}] $front_top_shifter $tank_p_y
-    drop [expr {$xs + 62.9}] [expr {$xs + 64.1}] $front_top_shifter $tank_n_y
-    reach [expr {$xs + 14.64}] [expr {$xs + 15.84}] $front_top_shifter $ls_p_y
-    reach [expr {$xs + 90.16}] [expr {$xs + 91.36}] $front_top_shifter $ls_n_y
-
-    # Top channel: tank lines and supplies between the array and the bank
-    puts "bisq_core: top channel"
-    lassign $bank_at xb yb
-    set array_top [expr {$ya + 23.15}]
-    set tank_p_y [expr {$yb - 8.0}]
-    set tank_n_y [expr {$yb - 6.0}]
-    set vss_top_y [expr {$yb - 4.0}]
-    set vdd_top_y [expr {$yb - 2.0}]
-    set bank_east [expr {$xb + [lindex [dict get $bank_pins tank_n] 2]}]
-    bus $tank_x1 $bank_east $tank_p_y
-    bus $tank_x1 $bank_east $tank_n_y
-    bus [lindex $vss_trunk 0] [expr {$xb + [lindex [dict get $bank_pins vss] 2]}] $vss_top_y
-    bus [expr {$xb + [lindex [dict get $bank_pins vdd] 0]}] [lindex $vdd_trunk 1] $vdd_top_y
-    drop [expr {$xa + 3.0}] [expr {$xa + 4.0}] $array_top $tank_p_y
-    drop [expr {$xa + 4.4}] [expr {$xa + 5.4}] $array_top $tank_n_y
-    foreach name {tank_p tank_n vdd vss} y_bus [list $tank_p_y $tank_n_y $vdd_top_y $vss_top_y] {
-        lassign [dict get $bank_pins $name] x1 - x2
-        if {$name in {tank_p tank_n}} {
-            reach [expr {$xb + $x1}] [expr {$xb + $x2}] $yb $y_bus
-        } else {
-            drop [expr {$xb + $x1}] [expr {$xb + $x2}] $yb $y_bus
-        }
+    bus $ls_x1 $ls_x2 $ls_p_y
+    bus $ls_x1 $ls_x2 $ls_n_y
+    bus [lindex $vss_trunk 0] [lindex [at bisq_array vss] 2] $vss_y
+    bus [lindex [at bisq_array vdd] 0] [lindex $vdd_trunk 1] $vdd_y
+    foreach cell {bisq_array bisq_shifter bisq_input} {
+        connect $cell tank_p $tank_p_y
+        connect $cell tank_n $tank_n_y
     }
+    foreach cell {bisq_array bisq_shifter} {
+        connect $cell ls_p $ls_p_y
+        connect $cell ls_n $ls_n_y
+    }
+    connect bisq_array vss $vss_y
+    connect bisq_array vdd $vdd_y
+
+    # Top channel: tank lines and supplies between the array and the bank.
+    # The array's tank straps reach its north edge above its south pins.
+    puts "bisq_core: top channel"
+    set array_top [expr {$array_y + $array_h}]
+    set tank_p_top [expr {$array_top + 1.5}]
+    set tank_n_top [expr {$tank_p_top + $pitch}]
+    set vss_top [expr {$tank_p_top + 2 * $pitch}]
+    set vdd_top [expr {$tank_p_top + 3 * $pitch}]
+    set bank_east [lindex [at bisq_capbank tank_n] 2]
+    bus $tank_x1 $bank_east $tank_p_top
+    bus $tank_x1 $bank_east $tank_n_top
+    bus [lindex $vss_trunk 0] [lindex [at bisq_capbank vss] 2] $vss_top
+    bus [lindex [at bisq_capbank vdd] 0] [lindex $vdd_trunk 1] $vdd_top
+    foreach name {tank_p tank_n} y_bus [list $tank_p_top $tank_n_top] {
+        lassign [at bisq_array $name] x1 - x2
+        drop $x1 $x2 $array_top $y_bus
+        connect bisq_capbank $name $y_bus
+    }
+    connect bisq_capbank vss $vss_top
+    connect bisq_capbank vdd $vdd_top
 
     # Supply trunks
-    set top [expr {$vdd_top_y + 0.4}]
-    rect metal3 [lindex $vss_trunk 0] 1.0 [lindex $vss_trunk 1] [expr {$vss_top_y + 0.4}]
-    rect metal3 [lindex $vdd_trunk 0] 3.0 [lindex $vdd_trunk 1] $top
+    rect metal3 [lindex $vss_trunk 0] [expr {$low_vss_y - 0.4}] [lindex $vss_trunk 1] [expr {$vss_top + 0.4}]
+    rect metal3 [lindex $vdd_trunk 0] [expr {$low_vdd_y - 0.4}] [lindex $vdd_trunk 1] [expr {$vdd_top + 0.4}]
 
-    # Core ports, labelled over the block pins they name
+    # Core ports, in the order of the core's subcircuit
     puts "bisq_core: ports"
-    pin vdd metal3 [lindex $vdd_trunk 0] [expr {$top - 2.0}] [lindex $vdd_trunk 1] $top
-    pin vss metal3 [lindex $vss_trunk 0] [expr {$vss_top_y - 1.6}] [lindex $vss_trunk 1] [expr {$vss_top_y + 0.4}]
-    pin in_p metal3 [expr {$xi + 1.4}] $yi [expr {$xi + 2.6}] [expr {$yi + 1.0}]
-    pin in_n metal3 [expr {$xi + 87.4}] $yi [expr {$xi + 88.6}] [expr {$yi + 1.0}]
+    pin vdd metal3 [lindex $vdd_trunk 0] [expr {$vdd_top - 1.6}] [lindex $vdd_trunk 1] [expr {$vdd_top + 0.4}]
+    pin vss metal3 [lindex $vss_trunk 0] [expr {$vss_top - 1.6}] [lindex $vss_trunk 1] [expr {$vss_top + 0.4}]
+    port_on in_p bisq_input in_p
+    port_on in_n bisq_input in_n
     pin tank_p metal3 $tank_x1 [expr {$tank_p_y - 0.4}] [expr {$tank_x1 + 1.0}] [expr {$tank_p_y + 0.4}]
     pin tank_n metal3 $tank_x1 [expr {$tank_n_y - 0.4}] [expr {$tank_x1 + 1.0}] [expr {$tank_n_y + 0.4}]
-    pin ls_p metal3 [expr {$xs + 14.84}] [expr {$ls_p_y - 0.4}] [expr {$xs + 15.84}] [expr {$ls_p_y + 0.4}]
-    pin ls_n metal3 [expr {$xs + 90.36}] [expr {$ls_n_y - 0.4}] [expr {$xs + 91.36}] [expr {$ls_n_y + 0.4}]
-    pin vbp metal3 [expr {$xi + 36.4}] [expr {$vbp_y - 0.4}] [expr {$xi + 37.4}] [expr {$vbp_y + 0.4}]
-    pin vbq metal2 [expr {$xa + 8.6}] $ya [expr {$xa + 9.6}] [expr {$ya + 1.0}]
-    pin vgi metal3 [expr {$xi + 44.4}] $yi [expr {$xi + 45.6}] [expr {$yi + 1.0}]
-    pin vgc metal2 [expr {$xs + 64.4}] $ys [expr {$xs + 65.6}] [expr {$ys + 1.0}]
+    pin ls_p metal3 [expr {$ls_x2 - 1.0}] [expr {$ls_p_y - 0.4}] $ls_x2 [expr {$ls_p_y + 0.4}]
+    pin ls_n metal3 [expr {$ls_x2 - 1.0}] [expr {$ls_n_y - 0.4}] $ls_x2 [expr {$ls_n_y + 0.4}]
+    set vbp_x [lindex [at bisq_input vbp] 2]
+    pin vbp metal3 [expr {$vbp_x - 1.0}] [expr {$vbp_y - 0.4}] $vbp_x [expr {$vbp_y + 0.4}]
+    port_on vbq bisq_array vbq
+    port_on vgi bisq_input vgi
+    port_on vgc bisq_shifter vgc
     foreach bit {5 4 3 2 1 0} {
-        set x [expr {$xa + 221.74 + 3.2 * $bit}]
-        pin q$bit metal2 $x $ya [expr {$x + 1.0}] [expr {$ya + 1.0}]
+        port_on q$bit bisq_array q$bit
     }
     foreach bit {3 2 1 0} {
-        lassign [dict get $bank_pins f$bit] x1 y1 x2 y2
-        pin f$bit metal3 [expr {$xb + $x1}] [expr {$yb + $y1}] [expr {$xb + $x2}] [expr {$yb + $y2}]
+        port_on f$bit bisq_capbank f$bit
     }
 
     writeall force

@@ -2,7 +2,7 @@
 
 namespace eval bisq_shifter {
     # Offset from the mirror axis to the cell origin
-    variable x0 53.0
+    variable x0 58.0
     variable y0 10.5
     # Select the side being drawn, -1 for p (left) and 1 for n
     variable side -1
@@ -121,13 +121,13 @@ proc bisq_shifter::half {suffix} {
     mrect metal2 9.9 [expr {$bar + 0.045}] 11.1 23.5
 
     # Place the current source, 0.18 um low for the same reason
-    device source_$suffix pfet_01v8_lvt 10.5 [expr {$y3 - 0.18}] 0 \
-        w 12 l 0.5 nf 20 guard 1 topc 0
+    device source_$suffix pfet_01v8_lvt 14.45 [expr {$y3 - 0.18}] 0 \
+        w 12 l 0.5 nf 30 guard 1 topc 0
 
     # Run follower and vdd tracks
-    mrect metal2 3.09 [expr {$y3 + 0.5}] 20.9 [expr {$y3 + 5.7}]
-    for {set strip 0} {$strip <= 20} {incr strip} {
-        set u [expr {10.5 + ($strip - 10) * 0.79}]
+    mrect metal2 3.09 [expr {$y3 + 0.5}] 25.81 [expr {$y3 + 5.7}]
+    for {set strip 0} {$strip <= 30} {incr strip} {
+        set u [expr {14.45 + ($strip - 15) * 0.79}]
         set low [expr {$strip % 2 ? $y3 + 0.55 : $y3 - 5.65}]
         mcut via1 [expr {$u - 0.13}] $low [expr {$u + 0.13}] [expr {$low + 5.1}]
     }
@@ -138,22 +138,22 @@ proc bisq_shifter::half {suffix} {
     # Join the follower node to the MIM
     mrect metal2 19.7 [expr {$y3 + 0.5}] 20.9 [expr {$y1 + 4.6}]
     mcut via2 20.16 6.25 20.44 8.75
-    mrect metal3 19.95 6.0 22.6 9.0
+    mrect metal3 19.95 6.0 27.6 9.0
 
     # Place the MIM, bottom contact inward
-    device coupling_$suffix cap_mim_m3_1 37.03 7.5 [expr {$side < 0 ? "0" : "h"}] \
+    device coupling_$suffix cap_mim_m3_1 42.03 7.5 [expr {$side < 0 ? "0" : "h"}] \
         w 27.2 l 27.2
 
     # Route the top plate to the pin and resistor.
     # The pin's metal3 stays 1.34 um clear of the MIM (capm.11).
-    mrect metal4 37.16 20.0 38.36 23.1
-    mcut via3 37.26 22.6 38.26 23.0
-    mrect metal3 37.16 22.5 38.36 23.5
-    mrect metal4 48.2 -8.9 49.4 -5.0
+    mrect metal4 42.16 20.0 43.36 23.1
+    mcut via3 42.26 22.6 43.26 23.0
+    mrect metal3 42.16 22.5 43.36 23.5
+    mrect metal4 53.2 -8.9 54.4 -5.0
 
     # Place the bias resistor below the MIM
-    device bias_$suffix res_high_po_0p35 37.76 -8.5 90 l 20 guard 0
-    stack 48.8 -8.5
+    device bias_$suffix res_high_po_0p35 42.76 -8.5 90 l 20 guard 0
+    stack 53.8 -8.5
 }
 
 proc bisq_shifter::draw {} {
@@ -177,24 +177,24 @@ proc bisq_shifter::draw {} {
     rect metal3 -0.6 -10.5 0.6 14.8
 
     # Join vdd and route it south
-    rect metal2 -18.7 -5.7 18.7 -0.5
+    rect metal2 -26.6 -5.7 26.6 -0.5
     rect metal2 -6.6 -10.5 -5.4 -0.5
 
     # Join the vbp gate bars
-    rect metal1 -18.235 -6.435 18.235 -6.205
+    rect metal1 -26.135 -6.435 26.135 -6.205
     rect metal1 5.8 -6.8 6.2 -6.205
     cut via1 5.87 -6.7 6.13 -6.44
     rect metal2 5.4 -10.5 6.6 -6.39
 
     # Join the vgc resistor ends
-    rect metal1 -27.3 -8.75 27.3 -8.25
+    rect metal1 -32.3 -8.75 32.3 -8.25
     cut via1 11.87 -8.63 12.13 -8.37
     rect metal2 11.4 -10.5 12.6 -8.32
 
     # Ring the block with vss taps.
     # The ring sits 0.21 um inside the north and south edges, so its p+
     # implant ends on them.
-    area -52.915 -10.29 52.915 23.29
+    area -57.915 -10.29 57.915 23.29
     sky130::subconn_guard_draw
     cut mcon -0.4 -10.375 0.4 -10.205
     rect metal1 -0.5 -10.485 0.5 -10.095
@@ -204,8 +204,8 @@ proc bisq_shifter::draw {} {
     # Label ports in schematic order
     pin tank_p metal2 -11.1 22.5 -9.9 23.5
     pin tank_n metal2 9.9 22.5 11.1 23.5
-    pin ls_p metal3 -38.36 22.5 -37.16 23.5
-    pin ls_n metal3 37.16 22.5 38.36 23.5
+    pin ls_p metal3 -43.36 22.5 -42.16 23.5
+    pin ls_n metal3 42.16 22.5 43.36 23.5
     pin vbp metal2 5.4 -10.5 6.6 -9.5
     pin vgc metal2 11.4 -10.5 12.6 -9.5
     pin vdd metal2 -6.6 -10.5 -5.4 -9.5

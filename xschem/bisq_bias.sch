@@ -161,7 +161,7 @@ C {devices/lab_pin.sym} 1120 -70 0 0 {name=l33 lab=vgc}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l34 lab=cell_replica}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M7
 L=1
-W=5
+W=6.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

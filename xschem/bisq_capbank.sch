@@ -22,10 +22,10 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=f2}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=f3}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=14.2 L=14.2 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=14.7 L=14.7 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l2 lab=tank_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=14.2 L=14.2 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=14.7 L=14.7 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l3 lab=tank_n}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l4 lab=tank_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C10 W=7.3 L=7.3 MF=1 spiceprefix=X model=cap_mim_m3_1}

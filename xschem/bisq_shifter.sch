@@ -5,12 +5,12 @@ V {}
 S {}
 E {}
 T {BISQ level shifters} -460 -420 0 0 0.5 0.5 {}
-T {source followers, 1.0 mA each
-0.65 mA left the pole at 2.2 GHz and 14.5 deg
-of lag at ss_hot; 1.0 mA puts it near 3.8 GHz
-at tt and 3.1 GHz at ss_hot
+T {source followers, 1.5 mA each
+1.0 mA left the pole at 1.7 GHz at ss_hot on
+the extracted core, which adds about 0.2 pF on
+each follower output and each output line
 well tied to the source} -60 80 0 0 0.2 0.2 {}
-T {20 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
+T {30 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
 T {coupling caps 1.5 pF, six times the
 full-scale array gate load
 bottom plate on the follower side} 400 -150 0 0 0.2 0.2 {}
@@ -62,8 +62,8 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=follower_n}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=follower_n}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
 L=0.5
-W=240
-nf=20
+W=360
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -80,8 +80,8 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M4
 L=0.5
-W=240
-nf=20
+W=360
+nf=30
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -37,3 +37,15 @@ The coil model now draws the coupling as its exact tee (each half 8 nH, -M in th
 ## Gain of 11 dB at ff_hot
 
 At ff, 1.62 V and 85 C the first cut gave 11.0 dB, with 17.0 dB from the tank and -6.05 dB from the buffer, and the Q search stopped at code 54 of 63. The buffer followers lose gain at low supply, and the tank gain at a fixed bandwidth follows the input gm alone. The input pair now runs at 1.0 mA a side (W 250 um), each buffer follower at 4 mA, and the array's tail branch at 29 uA a unit, and ff_hot gives 13.6 dB at Q code 55 (`ac` bench, schematic). Power at tt rose from 20.6 to 25.2 mW (`power` bench).
+
+## Centre frequency six codes low after extraction
+
+The first extraction of the drawn core moved every corner's frequency code down by about six steps (tt from code 9 to 3, ss_hot to code 0 with the search at its end), because the core's wiring and the drawn devices add about 0.34 pF across the tank in the `ac` bench's terms. The fixed MIM pair went from 16.2 um to 14.2 um squares, in the schematic and in the bank's script together, and the extracted core now trims to codes 4 to 12 over the five corners (`signoff run signoff/bisq_core.toml`).
+
+## Q search at full scale at ff_hot after extraction
+
+With the fixed pair retuned, ff_hot trimmed to Q code 63, the end of the array, with a bandwidth of 30.6 MHz there, so `q_margin_codes` was 1. The extraction adds capacitance on the shifter outputs and the tank, and the bank sits at a higher code with more switch loss, but the loss was not split further between these. The array's tail branch in `bisq_bias` now runs each unit at 33 uA (a 12 um diode for 8 um tails), and ff_hot trims to code 58 with the array unstable at no code up to 63 (`signoff sim signoff/bisq_core.toml ac --corner ff_hot`).
+
+## Transients ten times slower on the extraction
+
+Magic extracts every finger as its own device, so the core came out as 657 MOS fingers where the schematic has 75 MOSFETs, and the `kick` bench at tt ran for more than 6 CPU minutes without finishing its first of four transients. `flow/merge_fingers.py` now merges the fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters and the finger count as nf, which is how the schematic draws them, and keeps every extracted capacitor. The core then has 78 MOS devices and the whole `kick` bench at tt takes 3 minutes. The merged netlist is the one that every bench simulates (`extracted` in the sign-off configurations), and the `headroom` bench read 0.2145 V on it against 0.2125 V on the unmerged extraction at ss_cold.
