@@ -5,7 +5,7 @@ CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract layout-png signoff test codestep crossings crossings-corners crossings-coupling clean
+.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling clean
 
 all: netlists
 
@@ -36,7 +36,7 @@ build/layout/bisq_core.mag: $(wildcard layout/*.tcl)
 	@test -s $@
 
 # Fingers of the extraction are merged as the schematic draws them (W and nf of a device),
-# because 657 separate fingers made transients more than ten times slower.
+# because some 660 separate fingers made transients more than ten times slower.
 extract: build/extracted/bisq_core_merged.spice
 
 build/extracted/bisq_core.spice: build/layout/bisq_core.mag build/xschem/bisq_core.spice
@@ -50,10 +50,17 @@ layout-png: build/layout/bisq_core.mag
 	klayout -zz -r layout/plot_core.py -rd gds=build/layout/bisq_core.gds \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/bisq_core_layout.png
 
+# Both configurations run whole, the drawn core's first, even when the other fails
 signoff: netlists layout extract
-	signoff run signoff/bisq.toml
+	status=0; \
+	signoff run signoff/bisq_core.toml || status=1; \
+	signoff run signoff/bisq.toml || status=1; \
+	exit $$status
 
-test: signoff
+pytest:
+	python3 -m pytest -q tests
+
+test: pytest signoff
 
 # Q code step from 31 to 32 while receiving, a datasheet run
 codestep: netlists extract

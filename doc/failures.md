@@ -49,3 +49,13 @@ With the fixed pair retuned, ff_hot trimmed to Q code 63, the end of the array, 
 ## Transients ten times slower on the extraction
 
 Magic extracts every finger as its own device, so the core came out as 657 MOS fingers where the schematic has 75 MOSFETs, and the `kick` bench at tt ran for more than 6 CPU minutes without finishing its first of four transients. `flow/merge_fingers.py` now merges the fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters and the finger count as nf, which is how the schematic draws them, and keeps every extracted capacitor. The core then has 78 MOS devices and the whole `kick` bench at tt takes 3 minutes. The merged netlist is the one that every bench simulates (`extracted` in the sign-off configurations), and the `headroom` bench read 0.2145 V on it against 0.2125 V on the unmerged extraction at ss_cold.
+
+## Cell tails short of headroom at ff_hot
+
+After the array's tail units went to 33 uA, the `headroom` bench on the extracted core gave 0.084 V at ff_hot, against the 0.1 V row, on the cell tails. The gate replica in `bisq_bias` still ran its two unit devices at 12.5 uA each while a unit device carried 16.5 uA, so the cell gates sat one Vsg difference too high. The replica's sink is now 6.6 um (33 uA), and ff_hot reads 0.167 V, limited by the input tail (`signoff sim signoff/bisq.toml headroom --corner ff_hot`).
+
+## Shifter lag of 19.5 degrees on the extracted core
+
+On the schematic the shifter's pole sat at 3.2 GHz at ss_hot with 10.1 degrees of lag at 900 MHz. The first extraction gave 1.72 GHz and 19.5 degrees, and missed the 14 degree row at four corners. Scratch copies of the extracted netlist, each with one group of wiring capacitors taken out, located the cause: without the wiring on the shifter output lines the lag fell to 14.1 degrees, without the wiring on the follower nodes to 14.8 degrees, and without the 34 fF from each output line to the opposite tank line alone to 16.5 degrees. The follower node carries its own n-well, which the schematic does not see, and the output lines run the length of the array beside the tank lines.
+
+Three changes followed. The shifters moved under the array's west end, where the array takes its gate lines, so the output buses in the channel are half as long, and a vss bus now separates them from the tank lines (18.9 degrees). Each shifter runs at 1.5 mA with 30 mirror units (16.8 degrees, 27.6 mW at tt).
