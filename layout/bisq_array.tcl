@@ -74,10 +74,12 @@ proc bisq_array::fresh {cell} {
     load $cell
 }
 
-# Give each strap's span about the pair centre, point-symmetric like the pair itself
+# Give each strap's span about the pair centre, point-symmetric like the pair itself.
+# Each ls strap runs beside the tank strap of its own phase (ls_p beside tank_p),
+# because coupling from the opposite tank adds phase lag to the gate drive.
 proc bisq_array::strap {net} {
     variable pair_y
-    set offset [dict get {tank_p 40 tank_n -140 ls_n 214 ls_p -314} $net]
+    set offset [dict get {tank_p 40 tank_n -140 ls_p 214 ls_n -314} $net]
     return [list [expr {$pair_y + $offset}] [expr {$pair_y + $offset + 100}]]
 }
 
@@ -117,8 +119,8 @@ proc bisq_array::unit {} {
     }
     stack -128 [expr {$pair_y + 90}]
     stack 128 [expr {$pair_y - 90}]
-    stack -110 [expr {$pair_y + 264}]
-    stack 110 [expr {$pair_y - 264}]
+    stack -110 [expr {$pair_y - 264}]
+    stack 110 [expr {$pair_y + 264}]
 
     # Join the pair source, the well tap and the tail drain
     rect m2 -28 2350 28 [expr {$pair_y - 140}]
