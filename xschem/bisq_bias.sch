@@ -5,23 +5,26 @@ V {}
 S {}
 E {}
 T {BISQ bias} -460 -420 0 0 0.5 0.5 {}
-T {mirror master, 50 uA from ibias
-12/0.5 is the mirror unit} -60 -300 0 0 0.2 0.2 {}
+T {mirror master, 50 uA from ibias in 10/0.5,
+so every 12/0.5 mirror unit carries 60 uA;
+12/0.5 left the shifter lag at 14.9 deg
+at ss_hot on the extracted core} -60 -300 0 0 0.2 0.2 {}
 T {RC filter on vbp
 20k and 2 pF, corner near 4 MHz} 140 -300 0 0 0.2 0.2 {}
 T {NMOS reference for the sinks
-L 1 so that the 25 and 50 uA sinks match} 400 -300 0 0 0.2 0.2 {}
-T {array tail branch vbq, 1.75 tail units,
-so a unit tail carries 29 uA; two units
-left ff_hot at Q code 59 of 63
+L 1 so that the 30, 40 and 60 uA sinks match} 400 -300 0 0 0.2 0.2 {}
+T {array tail branch vbq, 1.5 tail units at 60 uA,
+so a unit tail carries 40 uA; at 29 uA the
+extracted core ran out of code at ff_hot
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}
 T {cell gate replica: two unit cell devices at
-12.5 uA, near the 14.5 uA of a unit device, source one headroom
-drop below vdd, so every tail keeps about
-0.45 V across it} 1100 -300 0 0 0.2 0.2 {}
+20 uA each, the unit density; 11.5 um of
+poly drops their source below vdd by the
+tail headroom and keeps the 40 uA sink
+out of triode at ss_hot} 1100 -300 0 0 0.2 0.2 {}
 T {input gate replica: 1/40 of an input device
-at 25 uA, same headroom for the input tail} 1500 -300 0 0 0.2 0.2 {}
+at 30 uA, same headroom for the input tail} 1500 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -400 -270 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=vbq}
@@ -31,7 +34,7 @@ C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
 L=0.5
-W=12
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -134,7 +137,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=C2 W=52 L=52 MF=4 spicepref
 C {devices/lab_pin.sym} 900 -130 0 0 {name=l26 lab=vbq}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=l27 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -250 0 0 {name=R2
-L=16
+L=11.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}

@@ -10,7 +10,7 @@ T {source followers into the mixer, 4 mA each
 pfet_01v8 at L 0.15: least gate load on the tank
 for this gm; its low gds costs only 0.04 of gain
 well tied to the source} -60 80 0 0 0.2 0.2 {}
-T {80 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
+T {80 mirror units of 10/0.5, 50 uA each} 140 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=tank_p}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=tank_n}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=out_p}
@@ -56,7 +56,7 @@ C {devices/lab_pin.sym} 220 -30 0 0 {name=l7 lab=out_n}
 C {devices/lab_pin.sym} 220 0 0 0 {name=l8 lab=out_n}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M3
 L=0.5
-W=960
+W=800
 nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 20 -230 0 0 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 20 -200 0 0 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -200 0 0 {name=M4
 L=0.5
-W=960
+W=800
 nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

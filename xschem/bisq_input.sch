@@ -6,12 +6,12 @@ S {}
 E {}
 T {BISQ input pair} -460 -420 0 0 0.5 0.5 {}
 T {PFET common-source pair, drains crossed
-gm near 8.5 mS a device at 1.0 mA, Vov about 0.2 V;
-1.0 rather than 0.8 mA buys 1.9 dB of gain for ff_hot
+gm near 10 mS a device at 1.2 mA, Vov about 0.2 V;
+0.8 mA left ff_hot at 11 dB of gain
 L 0.35: pfet_01v8 at L 0.15 has gm/gds of 8
 and would double the tank loss
 well tied to the shared tail} -60 80 0 0 0.2 0.2 {}
-T {shared tail, 2.0 mA
+T {shared tail, 2.4 mA
 40 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
 T {gate bias from vgi
 10k keeps its noise 1 % of the source} 400 -120 0 0 0.2 0.2 {}

@@ -8,10 +8,10 @@ T {BISQ negative-gm cell} -460 -420 0 0 0.5 0.5 {}
 T {weight 1 to 32 is the finger count, so each
 weight keeps its own mismatch draw (never m)} -20 200 0 0 0.2 0.2 {}
 T {cross-coupled pair, 2 um a finger
-gm near 90 uS a finger at 14 uA,
+gm near 0.1 mS a finger at 20 uA,
 Vov about 0.25 V (low excess noise)
 well tied to the tail node} -20 80 0 0 0.2 0.2 {}
-T {tail, 29 uA a finger from vbq
+T {tail, 40 uA a finger from vbq
 L 0.5 for matching, Vdsat about 0.2 V} 140 -300 0 0 0.2 0.2 {}
 T {code switch: tail gate to vbq when q is high,
 pulled to vdd when q is low, so no switch

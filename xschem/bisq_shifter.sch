@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {BISQ level shifters} -460 -420 0 0 0.5 0.5 {}
-T {source followers, 1.5 mA each
+T {source followers, 1.8 mA each
 1.0 mA left the pole at 1.7 GHz at ss_hot on
 the extracted core, which adds about 0.2 pF on
 each follower output and each output line
