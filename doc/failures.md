@@ -36,7 +36,7 @@ The coil model now draws the coupling as its exact tee (each half 8 nH, -M in th
 
 ## Gain of 11 dB at ff_hot
 
-At ff, 1.62 V and 85 C the first cut gave 11.0 dB, with 17.0 dB from the tank and -6.05 dB from the buffer, and the Q search stopped at code 54 of 63. The buffer followers lose gain at low supply, and the tank gain at a fixed bandwidth follows the input gm alone. The input pair now runs at 1.0 mA a side (W 250 um), each buffer follower at 4 mA, and the array's tail branch at 29 uA a unit, and ff_hot gives 13.6 dB at Q code 55 (`ac` bench, schematic). Power at tt rose from 20.6 to 25.2 mW (`power` bench).
+At ff, 1.62 V and 85 C the first cut gave 11.0 dB, with 17.0 dB from the tank and -6.05 dB from the buffer, and the Q search stopped at code 54 of 63. The buffer followers lose gain at low supply, and the tank gain at a fixed bandwidth follows the input gm alone. The input pair went to 1.0 mA a side (W 250 um), each buffer follower to 4 mA, and the array's tail branch to 29 uA a unit, and ff_hot gave 13.6 dB at Q code 55 (`ac` bench, schematic). Power at tt rose from 20.6 to 25.2 mW (`power` bench). The later rise of the core's mirror units to 60 uA, for the shifter lag, put the input pair at 1.2 mA a side.
 
 ## Centre frequency six codes low after extraction
 
@@ -44,7 +44,7 @@ The first extraction of the drawn core moved every corner's frequency code down 
 
 ## Q search at full scale at ff_hot after extraction
 
-With the fixed pair retuned, ff_hot trimmed to Q code 63, the end of the array, with a bandwidth of 30.6 MHz there, so `q_margin_codes` was 1. The extraction adds capacitance on the shifter outputs and the tank, and the bank sits at a higher code with more switch loss, but the loss was not split further between these. The array's tail branch in `bisq_bias` now runs each unit at 33 uA (a 12 um diode for 8 um tails), and ff_hot trims to code 58 with the array unstable at no code up to 63 (`signoff sim signoff/bisq_core.toml ac --corner ff_hot`).
+With the fixed pair retuned, ff_hot trimmed to Q code 63, the end of the array, with a bandwidth of 30.6 MHz there, so `q_margin_codes` was 1. The extraction adds capacitance on the shifter outputs and the tank, and the bank sits at a higher code with more switch loss, but the loss was not split further between these. The array's tail branch in `bisq_bias` then ran each unit at 33 uA (a 12 um diode for 8 um tails), and ff_hot trimmed to code 58 with the array unstable at no code up to 63 (`signoff sim signoff/bisq_core.toml ac --corner ff_hot`). The later rise of every mirror unit to 60 uA puts each unit tail at 40 uA.
 
 ## Transients ten times slower on the extraction
 
@@ -52,10 +52,10 @@ Magic extracts every finger as its own device, so the core came out as 657 MOS f
 
 ## Cell tails short of headroom at ff_hot
 
-After the array's tail units went to 33 uA, the `headroom` bench on the extracted core gave 0.084 V at ff_hot, against the 0.1 V row, on the cell tails. The gate replica in `bisq_bias` still ran its two unit devices at 12.5 uA each while a unit device carried 16.5 uA, so the cell gates sat one Vsg difference too high. The replica's sink is now 6.6 um (33 uA), and ff_hot reads 0.167 V, limited by the input tail (`signoff sim signoff/bisq.toml headroom --corner ff_hot`).
+After the array's tail units went to 33 uA, the `headroom` bench on the extracted core gave 0.084 V at ff_hot, against the 0.1 V row, on the cell tails. The gate replica in `bisq_bias` still ran its two unit devices at 12.5 uA each while a unit device carried 16.5 uA, so the cell gates sat one Vsg difference too high. The replica's sink went to 6.6 um (33 uA), and ff_hot then read 0.167 V, limited by the input tail (`signoff sim signoff/bisq.toml headroom --corner ff_hot`).
 
 ## Shifter lag of 19.5 degrees on the extracted core
 
 On the schematic the shifter's pole sat at 3.2 GHz at ss_hot with 10.1 degrees of lag at 900 MHz. The first extraction gave 1.72 GHz and 19.5 degrees, and missed the 14 degree row at four corners. Scratch copies of the extracted netlist, each with one group of wiring capacitors taken out, located the cause: without the wiring on the shifter output lines the lag fell to 14.1 degrees, without the wiring on the follower nodes to 14.8 degrees, and without the 34 fF from each output line to the opposite tank line alone to 16.5 degrees. The follower node carries its own n-well, which the schematic does not see, and the output lines run the length of the array beside the tank lines.
 
-Three changes followed. The shifters moved under the array's west end, where the array takes its gate lines, so the output buses in the channel are half as long, and a vss bus now separates them from the tank lines (18.9 degrees). Each shifter runs at 1.5 mA with 30 mirror units (16.8 degrees, 27.6 mW at tt).
+Four changes followed, each measured with the `shifter` bench at ss_hot on the extracted core. The shifters moved under the array's west end, where the array takes its gate lines, so the output buses in the channel are half as long, and a vss bus now separates them from the tank lines (18.9 degrees). Each shifter got 30 mirror units instead of 20 (16.8 degrees). The array's gate straps now run beside the tank strap of their own phase, ls_p beside tank_p, which turns the coupling from a loss of swing into a small feed-forward (14.9 degrees). Last, the mirror master in `bisq_bias` went from 12 um to 10 um, so every mirror unit of the core carries 60 uA rather than 50 uA, with the buffer's mirror narrowed to keep it at 4 mA and the cell replica's resistor shortened to 11.5 um to keep its sink out of triode (13.7 degrees, 29.3 mW at tt, `signoff sim signoff/bisq.toml shifter power`).
