@@ -7,3 +7,55 @@ The five corners of the sign-off hold process, supply, temperature and passives 
 | ss_cold_plow | ss | 1.62 V | -40 C | low |
 | ff_cold_phigh | ff | 1.98 V | -40 C | high |
 | ss_hot_plow | ss | 1.62 V | 85 C | low |
+
+## On the schematic, before the core was drawn
+
+The first run took the schematic with estimated wire loads, as it stood before layout (fixed MIM pair of 16.2 um squares, 1.0 mA shifters, 50 uA mirror units). It missed one row: at ss_cold_plow the frequency search settled on code 14 of 15, one code short of the two-code reserve. The reserve was then left to the extracted core, whose wiring moves every code down, and the fixed pair was retuned there.
+
+| Figure | Row | ss_cold_plow | ff_cold_phigh | ss_hot_plow |
+|---|---|---|---|---|
+| gain at 900 MHz | at least 10 dB | 17.07 dB | 17.49 dB | 14.28 dB |
+| -3 dB bandwidth | at most 36 MHz | 30.20 MHz | 30.45 MHz | 31.44 MHz |
+| flatness | at most 3 dB | 2.42 dB | 1.71 dB | 2.08 dB |
+| centre error | at most 8 MHz | 4.5 MHz | 0.5 MHz | 3.0 MHz |
+| Q margin | at least 4 codes | 14 | 13 | 12 |
+| frequency reserve | at least 2 codes | 1 (missed) | 6 | 2 |
+| current-source margin | at least 0.1 V | 0.158 V | 0.345 V | 0.111 V |
+| shifter lag | at most 14 deg | 7.8 deg | 7.2 deg | 10.5 deg |
+| trimmed codes (Q, frequency) | | 41, 14 | 34, 6 | 52, 13 |
+
+## On the extracted core
+
+Every row held at every crossing on the extracted core. The figures below come from `make -k crossings` on the final drawn core (`build/crossings/corners`), with bisq_core simulated from its merged extraction and the buffer, bias and centre-tap damping from their schematics.
+
+| Figure | Row | ss_cold_plow | ff_cold_phigh | ss_hot_plow |
+|---|---|---|---|---|
+| gain at 900 MHz | at least 10 dB | 18.04 dB | 17.62 dB | 15.77 dB |
+| -3 dB bandwidth | at most 36 MHz | 31.05 MHz | 31.85 MHz | 30.05 MHz |
+| flatness | at most 3 dB | 2.08 dB | 2.36 dB | 1.90 dB |
+| centre error | at most 8 MHz | 3.0 MHz | 5.0 MHz | 1.5 MHz |
+| Q margin | at least 4 codes | 13 | 12 | 18 |
+| frequency reserve | at least 2 codes | 3 | 5 | 4 |
+| current-source margin | at least 0.1 V | 0.189 V | 0.420 V | 0.150 V |
+| shifter lag | at most 14 deg | 10.5 deg | 9.8 deg | 13.3 deg |
+| trimmed codes (Q, frequency) | | 34, 12 | 28, 5 | 44, 11 |
+
+The tightest crossing is ss_hot_plow, with the smallest current-source margin and the largest shifter lag of the three, and ss_cold_plow trims to the highest frequency code, 12 of 15.
+
+## Coil coupling
+
+The `kick` bench ran at each coupling with its own trim. The same-sign decays hold above 40 dB for every k, and the lowest figures come at k 0.7, which is the coil model's default.
+
+| Corner | k | Differential decay, trimmed code | Same-sign decay, trimmed code | Same-sign decay, Q code 0 |
+|---|---|---|---|---|
+| tt | 0 | 208.2 dB | 102.9 dB | 105.5 dB |
+| tt | 0.35 | 207.8 dB | 100.5 dB | 102.7 dB |
+| tt | 0.7 | 208.3 dB | 98.6 dB | 100.7 dB |
+| ff_hot | 0 | 205.8 dB | 103.2 dB | 106.1 dB |
+| ff_hot | 0.35 | 206.4 dB | 101.5 dB | 104.2 dB |
+| ff_hot | 0.7 | 206.5 dB | 99.3 dB | 102.0 dB |
+| ff_cold | 0 | 205.8 dB | 101.4 dB | 105.4 dB |
+| ff_cold | 0.35 | 205.6 dB | 98.0 dB | 101.9 dB |
+| ff_cold | 0.7 | 205.8 dB | 94.4 dB | 97.9 dB |
+
+The decays run into the solver's floor, so they show only that nothing rings after the kick. A scratch AC run on the schematic before the core was drawn found the common-mode resonance between 2.2 and 2.7 GHz, with a Q of 3.2 at k 0 and 1.6 at k 0.35, and too damped at k 0.7 for half-power points.
