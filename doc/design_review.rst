@@ -50,7 +50,8 @@ that covers it now. Where the covering part is not built yet, the finding is lis
      - The frequency bank does not cover the corners, so the search pins at code 0 with the
        centre 8 MHz low.
      - minor
-     - The fixed pair is two antiparallel 0.62 pF MIMs and the step is 48 fF.
+     - The fixed pair is two antiparallel MIMs, sized on the extracted core, and the step is
+       56 fF (see T5).
      - ``ac`` (``f_code``, ``centre_error_mhz``, ``f_bracketed``) at every corner, and the
        crossing runs
    * - R6
@@ -76,8 +77,9 @@ that covers it now. Where the covering part is not built yet, the finding is lis
    * - R9
      - The shifter pole sat below 3 f0 with a full-scale array on it.
      - minor
-     - Each shifter runs at 1.0 mA. At 0.65 mA the pole was 2.2 GHz and the lag 14.5 degrees
-       at ss_hot.
+     - Each shifter runs at 1.8 mA. At 0.65 mA the pole was 2.2 GHz and the lag 14.5 degrees
+       at ss_hot on the schematic, and the extracted core needed more, because its wiring and
+       the followers' own wells load the shifter (see the design failure notes).
      - ``shifter`` at every corner
    * - S1
      - A filter tuned 20 MHz off its channel passes every row, because flatness, bandwidth
@@ -116,9 +118,9 @@ that covers it now. Where the covering part is not built yet, the finding is lis
      - ff at 1.62 V and 85 C, with passives low, gave the lowest gain (11.0 dB) and no
        corner saw it.
      - serious
-     - ff_hot is a corner of every row. The input pair now runs at 1.0 mA a side and each
-       buffer follower at 4 mA, and each array tail at 29 uA, which lifts ff_hot to 13.6 dB
-       on the schematic, for 4.6 mW more power (25.2 mW at tt).
+     - ff_hot is a corner of every row. The input pair runs at 1.2 mA a side, each buffer
+       follower at 4 mA and each array tail unit at 40 uA, and ff_hot gives 14.3 dB on the
+       extracted core, for 29.3 mW at tt.
      - every row at ff_hot
    * - T3
      - Passives crossed against transistors set the input tail's margin (0.13 V at ss,
@@ -139,6 +141,7 @@ that covers it now. Where the covering part is not built yet, the finding is lis
      - The bank kept two or three codes at each end on the schematic, before extraction and
        the coil's own capacitance.
      - minor
-     - The bank step is 56 fF (7.3 um units), so the five corners span 9 codes, and the
-       fixed pair is trimmed on the extracted core.
+     - The bank step is 56 fF (7.3 um units), and the fixed pair (14.7 um squares) was
+       sized on the extracted core, which trims to codes 4 to 12 over the five corners and
+       5 to 12 at the crossings.
      - ``ac`` (``f_reserve_codes`` at least 2) at every corner

@@ -37,53 +37,92 @@ The circuit is non-inverting from (in_p - in_n) to (out_p - out_n), because the 
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/bisq.toml`) on a clean clone, on the schematic with estimated wire loads, at the four corners of the specification. Each bench found its own codes at each corner. The worst corner is the one that the sign-off judges.
+Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the fingers merged as the schematic draws them, is what every bench simulates. The coil, buffer, bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The figures come from one whole run of `make signoff` on the final design, which printed the same rows as the clean-clone CI run named under CI. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
 
-| Figure | Bench | Limit | tt | Worst | Worst corner |
-|---|---|---|---|---|---|
-| gain at 900 MHz | ac | at least 10 dB | 13.04 dB | 12.16 dB | ss_hot |
-| -3 dB bandwidth | ac | at most 36 MHz | 30.26 MHz | 31.97 MHz | ff_cold |
-| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 2.40 dB | 2.40 dB | tt |
-| centre error of the trimmed peak | ac | at most 8 MHz | 4.0 MHz | 4.0 MHz | tt |
-| noise figure at 900 MHz | noise | at most 12 dB | 6.47 dB | 7.91 dB | ss_hot |
-| input 1 dB compression | compression | at least -42 dBm | -30.4 dBm | -33.6 dBm | ss_cold |
-| kick decay in 1 us, trimmed code | kick | at least 40 dB | 209 dB | 206 dB | ff_cold |
-| kick decay in 1 us, one code above | kick | at least 40 dB | 209 dB | 207 dB | ff_cold |
-| kick decay under mismatch, trimmed and one above (10 samples) | kick | at least 40 dB | 209 dB | 209 dB | tt sample 8 |
-| same-sign kick decay, trimmed code | kick | at least 40 dB | 112 dB | 110 dB | ff_cold |
-| same-sign kick decay, Q code 0 | kick | at least 40 dB | 113 dB | 112 dB | ff_cold |
-| gain of a -50 dBm tone, by transient | function | at least 10 dB | 13.06 dB | 12.16 dB | ss_hot |
-| total power | power | at most 32 mW at tt | 20.6 mW | | |
-| smallest current-source margin, Vsd over Vdsat | headroom | at least 0.1 V | 0.25 V | 0.23 V | ss_hot |
-| shifter lag at 900 MHz | shifter | at most 14 deg | 8.7 deg | 10.6 deg | ss_hot |
+| Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|---|
+| gain at 900 MHz | ac | at least 10 dB | 16.05 dB | 14.94 dB | 18.38 dB | 14.26 dB | 18.15 dB |
+| -3 dB bandwidth | ac | at most 36 MHz | 32.10 MHz | 31.04 MHz | 30.65 MHz | 31.51 MHz | 30.56 MHz |
+| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 2.16 dB | 2.67 dB | 2.14 dB | 2.28 dB | 1.83 dB |
+| centre error of the trimmed peak | ac | at most 8 MHz | 4.0 MHz | 7.0 MHz | 2.5 MHz | 4.5 MHz | 1.5 MHz |
+| Q codes to the first growing resonance | ac | at least 4 | 15 | 18 | 12 | 17 | 12 |
+| frequency codes in reserve | ac | at least 2 | 7 | 4 | 5 | 4 | 3 |
+| noise figure at 900 MHz | noise | at most 12 dB | 5.24 dB | 6.41 dB | 3.61 dB | 6.91 dB | 3.61 dB |
+| input 1 dB compression | compression | at least -42 dBm | -28.8 dBm | -29.2 dBm | -34.4 dBm | -27.2 dBm | -31.3 dBm |
+| kick decay in 1 us, trimmed code | kick | at least 40 dB | 208 dB | 208 dB | 209 dB | 206 dB | 206 dB |
+| kick decay in 1 us, one code above | kick | at least 40 dB | 209 dB | 208 dB | 209 dB | 207 dB | 206 dB |
+| same-sign kick decay, trimmed code | kick | at least 40 dB | 98.6 dB | 103.8 dB | 97.3 dB | 99.3 dB | 94.4 dB |
+| same-sign kick decay, Q code 0 | kick | at least 40 dB | 100.7 dB | 102.6 dB | 98.8 dB | 102.0 dB | 97.9 dB |
+| gain of a -50 dBm tone, by transient | function | at least 10 dB | 16.01 dB | 14.98 dB | 18.37 dB | 14.22 dB | 18.12 dB |
+| smallest current-source margin | headroom | at least 0.1 V | 0.274 V | 0.155 V | 0.169 V | 0.164 V | 0.289 V |
+| shifter lag at 900 MHz | shifter | at most 14 deg | 11.7 deg | 13.7 deg | 10.9 deg | 13.0 deg | 9.4 deg |
+| total power | power | at most 32 mW at tt | 29.3 mW | | | | |
 
-The decays are far below the solver's floor after 1 us, which is why they read near 200 dB. Every row above is met. The model's agreement, the stretch row on dynamic range and the code register's rows are not measured yet, because those parts are not built, and stand in `signoff/pending`.
+The kick rows under mismatch ran ten samples at tt, each with its own trim, and the worst sample (7) decayed by 207.9 dB at the trimmed code and 208.2 dB one code above. The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 14.26 dB at ff_hot.
 
-BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks.
+The trim settles on these codes, taken from the same run:
 
-The trim settles on these codes, taken from the `ac` bench:
-
-| Corner | Q code | Frequency code | Centre | Bandwidth |
+| Corner | Q code | Frequency code | Centre | First growing Q code |
 |---|---|---|---|---|
-| tt (1.8 V, 27 C) | 42 | 7 | 904.0 MHz | 30.26 MHz |
-| ss_hot (1.62 V, 85 C) | 47 | 3 | 900.5 MHz | 30.15 MHz |
-| ss_cold (1.62 V, -40 C) | 39 | 4 | 896.0 MHz | 30.23 MHz |
-| ff_cold (1.98 V, -40 C) | 35 | 13 | 898.0 MHz | 31.97 MHz |
+| tt (1.8 V, 27 C) | 36 | 8 | 896.0 MHz | 51 |
+| ss_hot (1.62 V, 85 C) | 40 | 4 | 907.0 MHz | 58 |
+| ss_cold (1.62 V, -40 C) | 32 | 5 | 902.5 MHz | 44 |
+| ff_hot (1.62 V, 85 C) | 47 | 11 | 895.5 MHz | none up to 63 |
+| ff_cold (1.98 V, -40 C) | 30 | 12 | 898.5 MHz | 42 |
 
-At tt the gain is 2 dB below the plan's 15 dB at the pins. The `ac` bench at tt prints the split: the tank gives 18.3 dB rather than 19 dB, and the buffer gives -5.3 dB (0.54) into the 50 ohm half-load rather than 0.6, because its short-channel followers lose gain to their own output conductance. The compression point is 8 dB better than the plan's -38 dBm, and power is 20.6 mW against 18.5 mW, because the shifters run at 1.0 mA (see `doc/failures.md`).
+### Schematic against extraction
+
+The same benches ran on the core's schematic, with no wiring in the core, after the design was final (`signoff sim signoff/bisq.toml ac noise compression power function shifter kick --schematic --samples 0`). The fixed MIM pair is sized for the extracted core, so on the schematic the tank is about 0.3 pF light: the trim sits five codes higher, and at ff_hot and ff_cold the bank runs out of range with the peak 20 and 35 MHz high. That is the post-layout shift in centre frequency, and it is why the schematic alone no longer meets the centre-error row there. The extraction also loads the shifters, whose lag rises by 5 to 6 degrees.
+
+| Figure | View | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|---|
+| gain at 900 MHz | extracted | 16.05 dB | 14.94 dB | 18.38 dB | 14.26 dB | 18.15 dB |
+| | schematic | 16.64 dB | 15.82 dB | 17.85 dB | 10.75 dB | 10.90 dB |
+| frequency code | extracted | 8 | 4 | 5 | 11 | 12 |
+| | schematic | 13 | 9 | 10 | 15 | 15 |
+| centre error | extracted | 4.0 MHz | 7.0 MHz | 2.5 MHz | 4.5 MHz | 1.5 MHz |
+| | schematic | 0.5 MHz | 1.5 MHz | 4.0 MHz | 20.5 MHz | 34.5 MHz |
+| noise figure | extracted | 5.24 dB | 6.41 dB | 3.61 dB | 6.91 dB | 3.61 dB |
+| | schematic | 5.21 dB | 6.56 dB | 3.61 dB | 6.80 dB | 3.38 dB |
+| input 1 dB compression | extracted | -28.8 dBm | -29.2 dBm | -34.4 dBm | -27.2 dBm | -31.3 dBm |
+| | schematic | -31.6 dBm | -31.6 dBm | -34.3 dBm | -23.2 dBm | -22.1 dBm |
+| shifter lag | extracted | 11.7 deg | 13.7 deg | 10.9 deg | 13.0 deg | 9.4 deg |
+| | schematic | 6.6 deg | 8.3 deg | 6.2 deg | 7.4 deg | 4.8 deg |
+
+Where the trim holds on both views (tt, ss_hot, ss_cold), extraction moves the gain by -0.9 to +0.5 dB.
+
+The model's agreement, the stretch row on dynamic range and the code register's rows are not measured yet, because those parts are not built, and stand in `signoff/pending`. BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
+
+## Layout
+
+![The drawn BISQ core](doc/bisq_core_layout.png)
+
+The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 162 um. The picture is made by `make layout-png` from the same run's GDS.
+
+| Command | What it does |
+|---|---|
+| `make layout` | draws the core into `build/layout` (Magic cells and GDS) |
+| `make extract` | extracts it with `signoff extract` and merges the fingers with `flow/merge_fingers.py` |
+| `signoff run signoff/bisq_core.toml` | Magic and KLayout DRC, netgen LVS, the extraction and one row on the core alone, with its two planted faults |
+
+Magic extracts every finger as its own device. The merge joins fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters, keeps every extracted capacitor, and is tested by `tests/test_merge_fingers.py`. It makes the transient benches about ten times faster, and sign-off checks that the merged netlist still matches the schematic.
+
+## Crossings
+
+`make -k crossings` runs the `ac`, `headroom` and `shifter` benches at the crossings of process, supply, temperature and passives that the five corners leave out, and the `kick` bench at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold. The runs gate nothing, and their results, on the schematic before the core was drawn and on the extracted core, are in `doc/crossings.md`.
 
 ## Sign-off
 
 You need `signoff`, the project's sign-off command, with ngspice, xschem and the sky130A PDK under `PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built, each with its reason.
 
-Two commands do all the work from a clean clone:
+Two configurations are signed off. `signoff/bisq_core.toml` judges the drawn core alone (kind analog: DRC, LVS, extraction, one row and the layout faults), and `signoff/bisq.toml` judges every row of the specification on the whole circuit (kind models), with the locked limits included from `signoff/bisq.limits.toml`.
 
 | Command | What it does |
 |---|---|
-| `make signoff` | netlists the xschem cells and runs the whole sign-off (`signoff run signoff/bisq.toml`) |
-| `make test` | the test command that CI runs: the same sign-off, whole |
+| `make signoff` | netlists the xschem cells, draws and extracts the core, and runs both configurations whole |
+| `make test` | the test command that CI runs: the flow scripts' tests (`pytest`), then `make signoff` |
 
-While you design, run one bench at one corner, for example `signoff sim signoff/bisq.toml ac --corner tt`. `make codestep` runs the Q code step from 31 to 32 at tt, which is a datasheet run and gates nothing.
+While you design, run one bench at one corner, for example `signoff sim signoff/bisq.toml ac --corner tt`. Add `--schematic` to simulate the core's schematic in place of its extraction, except in the `headroom` bench, which reads the extracted core's net names. `make codestep` runs the Q code step from 31 to 32 at tt, which is a datasheet run and gates nothing.
 
 ## CI
 
@@ -94,11 +133,13 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | Path | Contents |
 |---|---|
 | `xschem/` | leaf cells, one block a file, with the reason for each size beside the device |
-| `spice/` | the levels above the leaves: `bisq_core`, `bisq`, the coil model, the core's wire loads and the leads outside the core |
-| `benches/` | ngspice testbenches, the shared fixture and the trim search |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/faults/` | planted faults, each a patch that the sign-off applies to a copy |
-| `doc/` | the design review table and the notes on design failures |
+| `spice/` | the levels above the leaves: `bisq_core`, `bisq`, the coil model and the leads outside the core |
+| `layout/` | the Magic scripts that draw the core, one for each block and one that assembles them, and the picture script |
+| `flow/` | the finger merge for the extracted core and the configuration that `make extract` uses |
+| `benches/` | ngspice testbenches, the shared fixture, the trim search and the crossing corners |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `tests/` | the flow scripts' tests and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
+| `doc/` | the design review table, the notes on design failures, the crossing runs and the layout picture |
 
 ## Trim
 
