@@ -91,6 +91,16 @@ proc bisq_shifter::pin {name layer x1 y1 x2 y2} {
 }
 
 # Draw one shifter on the current side
+# Drop via1 strips on every source and drain of a row, odd strips from one track
+# and even strips from the other
+proc bisq_shifter::strips {centre fingers pitch odd_low even_low height} {
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set u [expr {$centre + ($strip - $fingers / 2) * $pitch}]
+        set low [expr {$strip % 2 ? $odd_low : $even_low}]
+        mcut via1 [expr {$u - 0.13}] $low [expr {$u + 0.13}] [expr {$low + $height}]
+    }
+}
+
 proc bisq_shifter::half {suffix} {
     variable side
     set y1 15.2
@@ -104,11 +114,7 @@ proc bisq_shifter::half {suffix} {
 
     # Run follower and vss tracks
     mrect metal2 3.16 [expr {$y1 + 0.4}] 20.9 [expr {$y1 + 4.6}]
-    for {set strip 0} {$strip <= 24} {incr strip} {
-        set u [expr {10.5 + ($strip - 12) * 0.64}]
-        set low [expr {$strip % 2 ? $y1 + 0.45 : $y1 - 4.55}]
-        mcut via1 [expr {$u - 0.13}] $low [expr {$u + 0.13}] [expr {$low + 4.1}]
-    }
+    strips 10.5 24 0.64 [expr {$y1 + 0.45}] [expr {$y1 - 4.55}] 4.1
 
     # Tie the well to the follower
     tap [expr {$side * 18.665}] [expr {$y1 + 0.8}] [expr {$side * 18.835}] [expr {$y1 + 4.2}]
@@ -126,11 +132,7 @@ proc bisq_shifter::half {suffix} {
 
     # Run follower and vdd tracks
     mrect metal2 3.09 [expr {$y3 + 0.5}] 25.81 [expr {$y3 + 5.7}]
-    for {set strip 0} {$strip <= 30} {incr strip} {
-        set u [expr {14.45 + ($strip - 15) * 0.79}]
-        set low [expr {$strip % 2 ? $y3 + 0.55 : $y3 - 5.65}]
-        mcut via1 [expr {$u - 0.13}] $low [expr {$u + 0.13}] [expr {$low + 5.1}]
-    }
+    strips 14.45 30 0.79 [expr {$y3 + 0.55}] [expr {$y3 - 5.65}] 5.1
 
     # Tie the well to vdd
     tap [expr {$side * 1.945}] [expr {$y3 - 5.2}] [expr {$side * 2.115}] [expr {$y3 - 1.0}]
