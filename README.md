@@ -37,7 +37,7 @@ The circuit is non-inverting from (in_p - in_n) to (out_p - out_n), because the 
 
 ## Results
 
-Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the fingers merged as the schematic draws them, is what every bench simulates. The coil, buffer, bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The figures come from one whole run of `make signoff` on the final design, which printed the same rows as the clean-clone CI run named under CI. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
+Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the fingers merged as the schematic draws them, is what every bench simulates. The coil, buffer, bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The figures come from the clean-clone run of `.ci/run` on the final design described under CI, and an earlier whole run of `make signoff` on the same circuit printed the same values. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
 
 | Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone on this 8-core machine took 222 s of wall time, most of it the kick bench at four corners and ten mismatch samples.
+`.ci/run` checks the tools, installs pytest where it is missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone, with an empty HOME and `CI=true`, on this 8-core machine took 574 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, where only the rows of the parts in `signoff/pending` are open.
 
 ## Layout of the repository
 
