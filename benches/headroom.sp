@@ -107,6 +107,30 @@ meas tran h_bias7 avg h_bias7_m from=80n to=100n
 let h_bias9 = -1
 meas tran h_bias9 avg h_bias9_m from=80n to=100n
 
+* check that every sensed core net is driven
+* A net name that the extraction lacks would leave its sense buffer on a floating node near
+* 0 V, which reads as a large margin, so such a run fails the row instead.
+* The tails of cells that the code turns off carry no current and are not checked.
+let h_sensed = 2
+foreach node xinput_tail xshifter_follower_p xshifter_follower_n
+  let h_level = -1
+  meas tran h_level avg v(xdut.xcore.$node) from=80n to=100n
+  if h_level < h_sensed
+    let h_sensed = h_level
+  end
+end
+let h_bit = 0
+foreach node xcell0_tail xcell1_tail xcell2_tail xcell3_tail xcell4_tail xcell5_tail
+  if floor(trim_q / 2^h_bit) - 2 * floor(trim_q / 2^(h_bit + 1)) = 1
+    let h_level = -1
+    meas tran h_level avg v(xdut.xcore.$node) from=80n to=100n
+    if h_level < h_sensed
+      let h_sensed = h_level
+    end
+  end
+  let h_bit = h_bit + 1
+end
+
 * find the smallest margin and its source
 let h_min = h_input
 set h_limit = xdut.xcore.xinput.xm3
@@ -180,6 +204,10 @@ end
 echo trimmed codes q $&trim_q f $&trim_f
 echo limiting source $h_limit
 let tail_margin_v = h_min
+if h_sensed < 0.3
+  echo "error: a sensed core net sits at $&h_sensed V, so the margins are not read"
+  let tail_margin_v = -1
+end
 print tail_margin_v
 .endc
 .end

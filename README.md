@@ -97,7 +97,7 @@ The model's agreement, the stretch row on dynamic range and the code register's 
 
 ![The drawn BISQ core](doc/bisq_core_layout.png)
 
-The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 162 um. The picture is made by `make layout-png` from the same run's GDS.
+The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 162 um (Magic's bounding box of `build/layout/bisq_core.mag`). The picture is made by `make layout-png` from the same run's GDS.
 
 | Command | What it does |
 |---|---|

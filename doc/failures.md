@@ -40,7 +40,7 @@ At ff, 1.62 V and 85 C the first cut gave 11.0 dB, with 17.0 dB from the tank an
 
 ## Centre frequency six codes low after extraction
 
-The first extraction of the drawn core moved every corner's frequency code down by about six steps (tt from code 9 to 3, ss_hot to code 0 with the search at its end), because the core's wiring and the drawn devices add about 0.34 pF across the tank in the `ac` bench's terms. The fixed MIM pair went from 16.2 um to 14.2 um squares, in the schematic and in the bank's script together, and the extracted core now trims to codes 4 to 12 over the five corners (`signoff run signoff/bisq_core.toml`).
+The first extraction of the drawn core moved every corner's frequency code down by about six steps (tt from code 9 to 3, ss_hot to code 0 with the search at its end), because the core's wiring and the drawn devices add about 0.34 pF across the tank in the `ac` bench's terms. The fixed MIM pair went from 16.2 um to 14.2 um squares, in the schematic and in the bank's script together. The later changes to the shifters and the array straps moved the codes up by one, and the pair went to 14.7 um, so that the extracted core trims to codes 4 to 12 over the five corners in the CI run recorded in the README.
 
 ## Q search at full scale at ff_hot after extraction
 
