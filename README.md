@@ -126,7 +126,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest where it is missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone, with an empty HOME and `CI=true`, on this 8-core machine took 574 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, where only the rows of the parts in `signoff/pending` are open.
+`.ci/run` checks the tools, installs pytest where it is missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone, with an empty HOME and `CI=true`, on this 8-core machine took 564 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, where only the rows of the parts in `signoff/pending` are open.
 
 ## Layout of the repository
 
