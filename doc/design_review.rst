@@ -21,7 +21,8 @@ that covers it now. Where the covering part is not built yet, the finding is lis
        saturation and the Q search runs out of range.
      - serious
      - The shifters drive the cell gates through 1.5 pF MIM coupling capacitors, and a
-       replica in ``bisq_bias`` sets the gate bias so that every tail keeps about 0.45 V.
+       replica in ``bisq_bias`` sets the gate bias so that every tail stays above its Vdsat
+       (0.155 V of margin at the worst corner of the extracted core).
      - ``ac`` at ss_cold, and ``headroom`` (``tail_margin_v`` at least 0.1 V) at every corner
    * - R2
      - The array's reactance pulls the centre frequency, so a model with a real array

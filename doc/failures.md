@@ -6,11 +6,11 @@ Each failure met while bringing up the first cut is kept here with its cause and
 
 The first transient of the whole circuit at tt gave a 900 MHz gain of -2.4 dB where the `ac` bench gave 13.2 dB. The tank's common mode, (tank_p + tank_n)/2, was oscillating at 2.5 V peak to peak within 10 ns and had pushed the cell gates off. A scratch AC analysis at tt, on a copy of the top level that brought the tank nodes out, drove a common-mode current into both tank nodes and found a net conductance of -4.9 mS at the common-mode resonance (2.6 GHz) at Q code 0 and -4.2 mS at the trimmed code. The source followers of the buffer and the shifters see a capacitive load in common mode, because the 100 ohm load is differential, and so present a negative input conductance there, which one coil half cannot supply.
 
-A 40 ohm poly resistor now sits between the coil's centre tap and vss (`bisq_ctdamp`). The differential mode never sees it, because the centre tap is its virtual ground. The same scratch analysis then gave +5.3 mS at Q code 0 and +6.0 mS at the trimmed code, and the `kick` bench now shows the same-sign kick decaying by more than 109 dB at every corner. The tank's DC level rises by the tank current times 40 ohm. A scratch operating point at tt and the trimmed codes gives 0.109 V on the tank nodes, which the PFET drains and the follower headroom absorb (the `headroom` bench keeps every current source at least 0.23 V above its Vdsat).
+A 40 ohm poly resistor was put between the coil's centre tap and vss (`bisq_ctdamp`), where it stays. The differential mode never sees it, because the centre tap is its virtual ground. The same scratch analysis then gave +5.3 mS at Q code 0 and +6.0 mS at the trimmed code, and the `kick` bench then showed the same-sign kick decaying by more than 109 dB at every corner of the first cut. The tank's DC level rises by the tank current times 40 ohm. A scratch operating point of the first cut at tt and the trimmed codes gave 0.109 V on the tank nodes. In the final design, with more current in the core, a scratch transient of the extracted core at tt holds the tank at 0.159 V, and the `headroom` bench keeps every current source at least 0.155 V above its Vdsat.
 
 ## Shifter lag over 14 degrees at ss_hot
 
-With 0.65 mA in each shifter the `shifter` bench gave a pole of 2.2 GHz at ss_hot and 14.5 degrees of lag at 900 MHz. Each shifter now runs at 1.0 mA with a 240 um follower. The same bench gives a pole of 3.8 GHz at tt and 3.1 GHz at ss_hot, with 10.6 degrees of lag at ss_hot.
+With 0.65 mA in each shifter the `shifter` bench gave a pole of 2.2 GHz at ss_hot and 14.5 degrees of lag at 900 MHz. Each shifter then ran at 1.0 mA with a 240 um follower, and the same bench gave a pole of 3.8 GHz at tt and 3.1 GHz at ss_hot, with 10.6 degrees of lag at ss_hot, on the schematic. The extracted core needed more (see the shifter lag note below).
 
 ## Input pair at L 0.15 um loads the tank
 
@@ -18,7 +18,7 @@ Scratch DC sweeps of single devices showed that pfet_01v8 at L 0.15 um has a gm/
 
 ## Centre frequency high at the middle bank code
 
-With two 0.5 pF fixed MIMs the first `ac` run at tt peaked at 955 MHz at frequency code 8. The fixed pair is now two 0.62 pF MIMs (17.5 um square), and the trim settles on codes 3 to 13 over the corners.
+With two 0.5 pF fixed MIMs the first `ac` run at tt peaked at 955 MHz at frequency code 8. The fixed pair became two 0.62 pF MIMs (17.5 um square), and the trim settled on codes 3 to 13 over the corners of the first cut. The pair was resized twice since (see the note on the centre frequency after extraction).
 
 ## Transients too slow with 63 unit cells
 
@@ -26,7 +26,7 @@ Drawn as 63 separate unit cells with their own switches, the array made a 100 ns
 
 ## Gain dip of 5.5 dB on a Q code step
 
-A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source in a scratch copy left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gives a dip of 0.8 dB that settles within 0.5 dB in 14 ns.
+A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source in a scratch copy left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gave a dip of 0.8 dB that settled within 0.5 dB in 14 ns on the first cut. The `codestep` run was not repeated on the extracted core.
 
 ## Same-sign kick read low with a coupled coil
 
@@ -48,7 +48,7 @@ With the fixed pair retuned, ff_hot trimmed to Q code 63, the end of the array, 
 
 ## Transients ten times slower on the extraction
 
-Magic extracts every finger as its own device, so the core came out as 657 MOS fingers where the schematic has 75 MOSFETs, and the `kick` bench at tt ran for more than 6 CPU minutes without finishing its first of four transients. `flow/merge_fingers.py` now merges the fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters and the finger count as nf, which is how the schematic draws them, and keeps every extracted capacitor. The core then has 78 MOS devices and the whole `kick` bench at tt takes 3 minutes. The merged netlist is the one that every bench simulates (`extracted` in the sign-off configurations), and the `headroom` bench read 0.2145 V on it against 0.2125 V on the unmerged extraction at ss_cold.
+Magic extracts every finger as its own device, so the core came out as 657 MOS fingers where the schematic has 75 MOSFETs, and the `kick` bench at tt ran for more than 6 CPU minutes without finishing its first of four transients. `flow/merge_fingers.py` now merges the fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters and the finger count as nf, which is how the schematic draws them, and keeps every extracted capacitor. The core then had 78 MOS devices and the whole `kick` bench at tt took 3 minutes. The merged netlist is the one that every bench simulates (`extracted` in the sign-off configurations), and the `headroom` bench read 0.2145 V on it against 0.2125 V on the unmerged extraction at ss_cold.
 
 ## Cell tails short of headroom at ff_hot
 
@@ -56,6 +56,6 @@ After the array's tail units went to 33 uA, the `headroom` bench on the extracte
 
 ## Shifter lag of 19.5 degrees on the extracted core
 
-On the schematic the shifter's pole sat at 3.2 GHz at ss_hot with 10.1 degrees of lag at 900 MHz. The first extraction gave 1.72 GHz and 19.5 degrees, and missed the 14 degree row at four corners. Scratch copies of the extracted netlist, each with one group of wiring capacitors taken out, located the cause: without the wiring on the shifter output lines the lag fell to 14.1 degrees, without the wiring on the follower nodes to 14.8 degrees, and without the 34 fF from each output line to the opposite tank line alone to 16.5 degrees. The follower node carries its own n-well, which the schematic does not see, and the output lines run the length of the array beside the tank lines.
+On the schematic the shifter's pole sat at 3.2 GHz at ss_hot with 10.1 degrees of lag at 900 MHz. The first extraction gave 1.72 GHz and 19.5 degrees, and missed the 14 degree row at four corners. Scratch copies of the extracted netlist, each with one group of wiring capacitors taken out, located the cause: without the wiring on the shifter output lines the lag fell to 14.1 degrees, without the wiring on the follower nodes to 14.8 degrees, and without the 34 fF from each output line to the opposite tank line alone to 16.5 degrees. The follower node carries its own n-well, whose capacitance to the substrate the schematic's devices do not include, and the output lines run the length of the array beside the tank lines.
 
 Four changes followed, each measured with the `shifter` bench at ss_hot on the extracted core. The shifters moved under the array's west end, where the array takes its gate lines, so the output buses in the channel are half as long, and a vss bus now separates them from the tank lines (18.9 degrees). Each shifter got 30 mirror units instead of 20 (16.8 degrees). The array's gate straps now run beside the tank strap of their own phase, ls_p beside tank_p, which turns the coupling from a loss of swing into a small feed-forward (14.9 degrees). Last, the mirror master in `bisq_bias` went from 12 um to 10 um, so every mirror unit of the core carries 60 uA rather than 50 uA, with the buffer's mirror narrowed to keep it at 4 mA and the cell replica's resistor shortened to 11.5 um to keep its sink out of triode (13.7 degrees, 29.3 mW at tt, `signoff sim signoff/bisq.toml shifter power`).
