@@ -5,7 +5,7 @@ CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling clean
+.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling datasheet-runs datasheet-plots clean
 
 all: netlists
 
@@ -75,6 +75,21 @@ crossings-corners: netlists extract
 
 crossings-coupling: netlists extract
 	signoff sim signoff/bisq.toml kick --corner tt,ff_hot,ff_cold --samples 0 --at coil_k=0,0.35,0.7 --out build/crossings/coupling
+
+# Datasheet curves, outside CI
+# The runs write their curves into build/datasheet, and doc/plots.py draws them into doc/datasheet_*.png.
+DATASHEET := benches/datasheet/bisq_datasheet.toml
+
+datasheet-runs: netlists extract
+	signoff sim $(DATASHEET) gain noise fcode --corner tt,ss_hot,ss_cold,ff_hot,ff_cold \
+		--samples 0 -j 2 --out build/datasheet/corners
+	signoff sim $(DATASHEET) qcode compression codestep --corner tt \
+		--samples 0 -j 2 --out build/datasheet/typical
+
+# matplotlib serves these plots alone, so it is installed here and not by CI
+datasheet-plots:
+	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
+	python3 doc/plots.py --runs build/datasheet --out doc
 
 clean:
 	rm -rf build
