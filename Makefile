@@ -5,7 +5,7 @@ CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling clean
+.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling logic flow clean
 
 all: netlists
 
@@ -75,6 +75,15 @@ crossings-corners: netlists extract
 
 crossings-coupling: netlists extract
 	signoff sim signoff/bisq.toml kick --corner tt,ff_hot,ff_cold --samples 0 --at coil_k=0,0.35,0.7 --out build/crossings/coupling
+
+# Code register testbenches in Icarus
+logic:
+	benches/logic/run.sh
+
+# Code register through the stock OpenROAD flow, into build/flow
+flow:
+	flow/bisq_ctrl/run.sh build/flow/bisq_ctrl
+	python3 flow/flow_figures.py build/flow/bisq_ctrl
 
 clean:
 	rm -rf build

@@ -1,0 +1,19 @@
+#!/usr/bin/env bash
+# Code register through the stock OpenROAD flow
+set -euo pipefail
+work=$(realpath -m "${1:-build/flow/bisq_ctrl}")
+cd "$(dirname "$0")/../.."
+root=$PWD
+
+# Start from an empty work folder, so no stale result passes
+rm -rf "$work"/{logs,objects,reports,results}
+mkdir -p "$work"
+
+# yosys-abc hangs with TERM unset or a long TMPDIR
+export TMPDIR=/tmp
+export TERM=${TERM:-dumb}
+
+# Run from synthesis to the finished design
+echo "running the flow in $work"
+make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/bisq_ctrl/config.mk" \
+    WORK_HOME="$work" NUM_CORES=2 finish

@@ -91,7 +91,7 @@ The same benches ran on the core's schematic, with no wiring in the core, after 
 
 Where the trim holds on both views (tt, ss_hot, ss_cold), extraction moves the gain by -0.9 to +0.5 dB.
 
-The model's agreement, the stretch row on dynamic range and the code register's rows are not measured yet, because those parts are not built, and stand in `signoff/pending`. BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
+The model's agreement and the stretch row on dynamic range are not measured yet, because the model is not built, and stand in `signoff/pending`. The code register `bisq_ctrl`, its frame and its timing are described in `rtl/bisq_ctrl.md`. BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
 
 ## Layout
 
@@ -113,7 +113,7 @@ Magic extracts every finger as its own device. The merge joins fingers that shar
 
 ## Sign-off
 
-You need `signoff`, the project's sign-off command, with ngspice, xschem and the sky130A PDK under `PDK_ROOT`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built, each with its reason.
+You need `signoff`, the project's sign-off command, with ngspice, xschem and the sky130A PDK under `PDK_ROOT`, and for the code register Icarus Verilog and OpenROAD-flow-scripts under `FLOW_HOME`. The last line of a sign-off run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, which holds every figure not yet met and every part of the specification not yet built, each with its reason.
 
 Two configurations are signed off. `signoff/bisq_core.toml` judges the drawn core alone (kind analog: DRC, LVS, extraction, one row and the layout faults), and `signoff/bisq.toml` judges every row of the specification on the whole circuit (kind models), with the locked limits included from `signoff/bisq.limits.toml`.
 
@@ -135,8 +135,9 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `xschem/` | leaf cells, one block a file, with the reason for each size beside the device |
 | `spice/` | the levels above the leaves: `bisq_core`, `bisq`, the coil model and the leads outside the core |
 | `layout/` | the Magic scripts that draw the core, one for each block and one that assembles them, and the picture script |
-| `flow/` | the finger merge for the extracted core and the configuration that `make extract` uses |
-| `benches/` | ngspice testbenches, the shared fixture, the trim search and the crossing corners |
+| `rtl/` | the code register in SystemVerilog and its description |
+| `flow/` | the finger merge for the extracted core, the configuration that `make extract` uses, and the code register's OpenROAD flow and report parser |
+| `benches/` | ngspice testbenches, the shared fixture, the trim search, the crossing corners and the code register's Icarus testbenches |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the flow scripts' tests and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
 | `doc/` | the design review table, the notes on design failures, the crossing runs and the layout picture |
