@@ -5,7 +5,8 @@ CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling datasheet-runs datasheet-plots clean
+.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling \
+	datasheet-runs datasheet-plots logic flow clean
 
 all: netlists
 
@@ -90,6 +91,15 @@ datasheet-runs: netlists extract
 datasheet-plots:
 	python3 -c "import matplotlib" 2>/dev/null || python3 -m pip install matplotlib
 	python3 doc/plots.py --runs build/datasheet --out doc
+
+# Code register testbenches in Icarus
+logic:
+	benches/logic/run.sh
+
+# Code register through the stock OpenROAD flow, into build/flow
+flow:
+	flow/bisq_ctrl/run.sh build/flow/bisq_ctrl
+	python3 flow/flow_figures.py build/flow/bisq_ctrl
 
 clean:
 	rm -rf build
