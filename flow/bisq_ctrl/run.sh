@@ -9,9 +9,12 @@ root=$PWD
 rm -rf "$work"/{logs,objects,reports,results}
 mkdir -p "$work"
 
-# yosys-abc hangs with TERM unset or a long TMPDIR
+# Keep TMPDIR short and TERM set, because yosys-abc can hang where TERM is unset or dumb
+# and TMPDIR is long
 export TMPDIR=/tmp
-export TERM=${TERM:-dumb}
+if [ -z "${TERM:-}" ] || [ "$TERM" = dumb ]; then
+    export TERM=xterm
+fi
 
 # Run from synthesis to the finished design
 echo "running the flow in $work"
