@@ -1,11 +1,12 @@
 # BISQ build
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+comma := ,
 CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank bisq_ctdamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract layout-png pytest signoff test codestep crossings crossings-corners crossings-coupling clean
+.PHONY: all netlists layout extract layout-png model model-records fault-model pytest signoff test codestep crossings crossings-corners crossings-coupling clean
 
 all: netlists
 
@@ -50,14 +51,46 @@ layout-png: build/layout/bisq_core.mag
 	klayout -zz -r layout/plot_core.py -rd gds=build/layout/bisq_core.gds \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd png=doc/bisq_core_layout.png
 
+# Verilog-A model, compiled for ngspice's OSDI
+model: build/model/bisq.osdi
+
+build/model/bisq.osdi: model/bisq.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+	@test -s $@
+
+# Records too long for CI, from the model fitted by the model bench at each corner
+# Run it as make model-records RECORD_CORNERS=tt,ff_hot for more corners. Every corner
+# gets its records, failures included, in build/model/records.
+RECORD_CORNERS := tt
+
+model-records: netlists extract model
+	status=0; \
+	signoff sim signoff/bisq.toml model --corner $(RECORD_CORNERS) --samples 0 --out build/model/bench || status=1; \
+	python3 model/records.py build/model/records \
+		$(foreach corner,$(subst $(comma), ,$(RECORD_CORNERS)),build/model/bench/spec/model/$(corner)/model_parameters.json) || status=1; \
+	exit $$status
+
+# The second planted circuit fault in a scratch copy, with the model's figures beside the ac rows
+FAULT_MODEL := tests/faults/halved_array_tails.patch
+FAULT_CORNERS := tt
+
+fault-model: netlists layout extract model
+	rm -rf build/fault_model
+	mkdir -p build/fault_model/copy/build
+	tar -c --exclude=./build --exclude=./scratch --exclude=./.git . | tar -x -C build/fault_model/copy
+	cp -a build/xschem build/layout build/extracted build/model build/fault_model/copy/build/
+	cd build/fault_model/copy && patch -p1 < $(FAULT_MODEL) && $(MAKE) netlists && \
+		signoff sim signoff/bisq.toml ac model --corner $(FAULT_CORNERS) --samples 0 --out ../sim
+
 # Both configurations run whole, the drawn core's first, even when the other fails
-signoff: netlists layout extract
+signoff: netlists layout extract model
 	status=0; \
 	signoff run signoff/bisq_core.toml || status=1; \
 	signoff run signoff/bisq.toml || status=1; \
 	exit $$status
 
-pytest:
+pytest: model
 	python3 -m pytest -q tests
 
 test: pytest signoff
