@@ -66,14 +66,14 @@ RECORD_CORNERS := tt
 
 model-records: netlists extract model
 	status=0; \
-	signoff sim signoff/bisq.toml model --corner $(RECORD_CORNERS) --samples 0 --out build/model/bench || status=1; \
+	signoff sim signoff/bisq.toml model --corner $(RECORD_CORNERS) --samples 0 --out build/model/bench -j 2 || status=1; \
 	python3 model/records.py build/model/records \
 		$(foreach corner,$(subst $(comma), ,$(RECORD_CORNERS)),build/model/bench/spec/model/$(corner)/model_parameters.json) || status=1; \
 	exit $$status
 
 # The second planted circuit fault in a scratch copy, with the model's figures beside the ac rows
 FAULT_MODEL := tests/faults/halved_array_tails.patch
-FAULT_CORNERS := tt
+FAULT_CORNERS := tt,ff_hot
 
 fault-model: netlists layout extract model
 	rm -rf build/fault_model
@@ -81,7 +81,7 @@ fault-model: netlists layout extract model
 	tar -c --exclude=./build --exclude=./scratch --exclude=./.git . | tar -x -C build/fault_model/copy
 	cp -a build/xschem build/layout build/extracted build/model build/fault_model/copy/build/
 	cd build/fault_model/copy && patch -p1 < $(FAULT_MODEL) && $(MAKE) netlists && \
-		signoff sim signoff/bisq.toml ac model --corner $(FAULT_CORNERS) --samples 0 --out ../sim
+		signoff sim signoff/bisq.toml ac model --corner $(FAULT_CORNERS) --samples 0 --out ../sim -j 2
 
 # Both configurations run whole, the drawn core's first, even when the other fails
 signoff: netlists layout extract model

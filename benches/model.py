@@ -20,6 +20,7 @@ from model.extract import (CENTRE, R_LOAD_SECOND, R_SOURCE, VSAT_RESIDUAL_DB,  #
                            fit_large_signal, fit_small_signal, predicted_one_db, tank_loss)
 
 CODE_STEP = 3
+TRIM_MEASURES = ("s_gpk", "s_fpk", "s_flo", "s_fhi", "s_pha", "s_phb")
 SMALL_DBM = -60.0
 FIRST_DBM = -36.0
 
@@ -71,7 +72,7 @@ def trim(env, folder):
             + ".control\nset num_threads=1\n"
             + f".include {ROOT}/benches/trim.ctl\n"
             + "print trim_q trim_f trim_f_bracketed\n.endc\n.end\n")
-    text = run_ngspice(deck, folder, "trim")
+    text = run_ngspice(deck, folder, "trim", may_fail=TRIM_MEASURES)
     codes = fit.read_figures(text, ("trim_q", "trim_f", "trim_f_bracketed"))
     return int(round(codes["trim_q"])), int(round(codes["trim_f"])), int(round(codes["trim_f_bracketed"]))
 

@@ -67,11 +67,11 @@ module bisq(in_p, in_n, out_p, out_n);
 
         // input transconductor drives the tank
         I(tank_n, tank_p) <+ gm_in * v_in - c_feed * ddt(v_in);
+        I(input_noise) <+ white_noise(noise_input, "input");
 
         // gate-drain capacitance to the opposite tank node, because the drains are crossed
         I(in_p, tank_n) <+ c_gd * ddt(V(in_p, tank_n));
         I(in_n, tank_p) <+ c_gd * ddt(V(in_n, tank_p));
-        I(input_noise) <+ white_noise(noise_input, "input");
 
         // parallel resonator
         V(coil) <+ l_tank * ddt(I(coil)) + r_coil * I(coil);
@@ -81,6 +81,7 @@ module bisq(in_p, in_n, out_p, out_n);
         // array conductance, linear for small signals and limited by tanh
         I(tank_p, tank_n) <+ -q_code * g_unit * v_sat * tanh(v_tank / v_sat);
 
+        // common-mode leak
         I(tank_p) <+ g_common * V(tank_p);
         I(tank_n) <+ g_common * V(tank_n);
 

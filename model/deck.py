@@ -54,9 +54,23 @@ def model_top(parameters, vdd, temp, osdi=OSDI):
             f".include {FIXTURE}\n")
 
 
-def run_ngspice(deck, folder, name):
+def log_errors(text, may_fail=()):
+    """Error lines of an ngspice log, less the failed measures that a search expects."""
+    errors = []
+    for line in text.splitlines():
+        lowered = line.strip().lower()
+        if not (lowered.startswith(("error", "fatal")) or "timestep too small" in lowered):
+            continue
+        words = lowered.split()
+        if lowered.startswith("error: measure") and len(words) > 2 and words[2] in may_fail:
+            continue
+        errors.append(line.strip())
+    return errors
+
+
+def run_ngspice(deck, folder, name, may_fail=()):
     """Run one deck in batch mode; fail on a non-zero exit or an error line in its log."""
-    folder = pathlib.Path(folder)
+    folder = pathlib.Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / f"{name}.sp"
@@ -66,8 +80,7 @@ def run_ngspice(deck, folder, name):
         result = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = log_path.read_text(errors="replace")
-    errors = [line for line in text.splitlines()
-              if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
+    errors = log_errors(text, may_fail)
     if result.returncode != 0 or errors:
         detail = errors[0] if errors else f"exit {result.returncode}"
         raise FitError(f"ngspice {name}: {detail}; see {log_path}")

@@ -18,7 +18,7 @@ from model.extract import R_SOURCE  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 TONES = (898e6, 902e6)
-TWO_TONE_DBM = (-45.0, -40.0)
+TWO_TONE_DBM = (-55.0, -50.0)
 CHANNELS = (880e6, 920e6)
 WANTED_DBM = -60.0
 BLOCKER = 920e6
@@ -63,7 +63,7 @@ def channel_gains(parameters, folder, vdd, temp):
     return freq, vectors["out_d"] / vectors["vin_d"]
 
 
-def tone_deck(parameters, vdd, temp, first, second, step, stop, runs):
+def tone_deck(parameters, vdd, temp, first, second, step, stop, runs, options=""):
     """Deck with two sources in series; runs holds (first EMF, second EMF, file name)."""
     body = ""
     for first_emf, second_emf, name in runs:
@@ -76,13 +76,17 @@ def tone_deck(parameters, vdd, temp, first, second, step, stop, runs):
     return (model_top(parameters, vdd, temp)
             + f"vin src middle dc 0 ac 1 sin(0 0 {first:g} 0 0 0)\n"
             + f"vsecond middle 0 dc 0 sin(0 0 {second:g} 0 0 0)\nvcm src_cm 0 0\n"
+            + options
             + ".control\nset wr_singlescale\nset wr_vecnames\n" + body + ".endc\n.end\n")
 
 
 def two_tone(parameters, folder, vdd, temp, freq, gain):
     runs = [(fit.emf_amplitude(power, R_SOURCE), fit.emf_amplitude(power, R_SOURCE), f"two_tone_{index}.txt")
             for index, power in enumerate(TWO_TONE_DBM)]
-    run_ngspice(tone_deck(parameters, vdd, temp, TONES[0], TONES[1], 25e-12, 700e-9, runs), folder, "two_tone")
+    # third-order products lie some 60 dB under the tones, below the default tolerances
+    options = ".options reltol=1e-7 vntol=1e-12 abstol=1e-16\n"
+    run_ngspice(tone_deck(parameters, vdd, temp, TONES[0], TONES[1], 25e-12, 700e-9, runs, options), folder,
+                "two_tone")
     lower = 2 * TONES[0] - TONES[1]
     upper = 2 * TONES[1] - TONES[0]
     results = []

@@ -91,7 +91,62 @@ The same benches ran on the core's schematic, with no wiring in the core, after 
 
 Where the trim holds on both views (tt, ss_hot, ss_cold), extraction moves the gain by -0.9 to +0.5 dB.
 
-The model's agreement, the stretch row on dynamic range and the code register's rows are not measured yet, because those parts are not built, and stand in `signoff/pending`. BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
+The code register's rows are not measured yet, because the register is not built, and stand in `signoff/pending`. The model's rows are under Model below. BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
+
+## Model
+
+The behavioural model `model/bisq.va` is a Verilog-A module for OpenVAF. `make model` compiles it into `build/model/bisq.osdi`, which ngspice loads as an OSDI device. It has the pins in_p, in_n, out_p and out_n, and takes the codes as the integer parameters q_code (0 to 63) and f_code (0 to 15). The input pair is a differential transconductance into the tank, and each input device's gate-drain capacitance runs from its pin to the opposite tank node, as the crossed drains do. The tank is the coil (its inductance in series with its resistance) in parallel with the capacitance c_zero + f_code c_step + q_code c_unit and the conductance g_loss. The array draws -q_code g_unit v_sat tanh(v / v_sat) across the tank, so it is linear for small signals and compresses at large ones. The buffer is a transconductance with its own output admittance on each side, into the mixer's load. White noise currents into the tank stand for the input pair and for the tank, whose part grows with the Q code.
+
+| Parameter | Meaning | Taken from |
+|---|---|---|
+| gm_in, c_feed | differential transconductance, and its delay as a feedforward capacitance | the tank's response from 840 to 960 MHz, with the coil known |
+| c_gd | gate-drain capacitance of each input device | each pin's admittance against the tank's swing at three Q codes |
+| g_in, c_in | rest of each pin's admittance to ground | the same fit |
+| l_tank, r_coil | coil inductance and series resistance | `spice/bisq_coil.spice` |
+| c_zero, c_step | tank capacitance at code 0 and the bank step | admittance at 900 MHz, trimmed and next frequency code |
+| g_loss | loss beside the coil's own, at Q code 0 | intercept of the conductance against Q code |
+| g_unit, c_unit | negative conductance and capacitance of one Q code unit | slope of the admittance against Q code |
+| v_sat | tanh constant of the array | gain drop of two 900 MHz tones by transient |
+| gm_buffer, g_out, c_out | buffer transconductance and output admittance of each side | buffer gain into 100 and 200 ohm |
+| noise_input, noise_tank, noise_unit | white noise currents into the tank | .noise at three Q codes, split by device between the input and the rest |
+
+The `model` bench (`benches/model.py`, with its fits in `model/fit.py` and `model/extract.py`) runs at every corner on the extracted core. It finds the trimmed codes with the plain benches' search, then runs AC and .noise of the whole circuit at the trimmed frequency code and at Q codes three below and three above the trimmed one, one AC run at the next frequency code and one with a 200 ohm load. The admittance across the tank at 900 MHz is fitted from these whole-circuit runs, because Q enhancement multiplies any error in the array term by about 3. V_sat comes from 900 MHz tones at -60 dBm, -36 dBm and the fitted model's own 1 dB point, by transient. The model then runs in ngspice in the same fixture at the transistors' trimmed codes, and the bench prints `gain_error_db` (model against transistors at 900 MHz) and `dr_db` (the model's 1 dB compression point over its input-referred noise in 1 MHz, the source's own noise at 290 K included). It writes the fitted parameters to `model_parameters.json` in its run folder, and fails when a simulation fails or a fit is not sound: a unit conductance of the wrong sign, a transconductance that differs by more than 1 % between Q codes, a line through the three codes that misses one by more than a tenth of a unit, a buffer fit that misses the second load by more than 0.2 dB, or a tanh fit that misses a tone's gain drop by more than 0.3 dB.
+
+Every figure in this table is from the Verilog-A model fitted at that corner to the extracted core in the same run (`signoff sim signoff/bisq.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --out build/sim_model -j 2`, about 75 s of one CPU a corner). The transistors' 1 dB compression point is the `compression` bench's, under Results.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| model gain error at 900 MHz (limit 1 dB) | 0.007 dB | 0.007 dB | 0.015 dB | 0.006 dB | 0.008 dB |
+| dynamic range in 1 MHz (stretch, at least 64 dB) | 80.5 dB | 77.9 dB | 75.9 dB | 80.5 dB | 79.5 dB |
+| model bandwidth, transistors' | 32.13, 32.10 MHz | 31.08, 31.04 MHz | 30.72, 30.65 MHz | 31.53, 31.51 MHz | 30.59, 30.56 MHz |
+| model noise figure, transistors' | 5.24, 5.24 dB | 6.41, 6.41 dB | 3.61, 3.61 dB | 6.92, 6.91 dB | 3.62, 3.61 dB |
+| model input 1 dB compression | -28.2 dBm | -29.6 dBm | -34.4 dBm | -26.6 dBm | -30.9 dBm |
+| g_unit | 28.5 uS | 23.9 uS | 33.3 uS | 21.3 uS | 34.8 uS |
+| c_unit | 1.77 fF | 1.78 fF | 1.76 fF | 1.56 fF | 1.73 fF |
+| tank loss at Q code 0, coil included | 1.402 mS | 1.345 mS | 1.439 mS | 1.371 mS | 1.407 mS |
+| v_sat | 847 mV | 725 mV | 625 mV | 878 mV | 867 mV |
+| gm_in | 4.27 mS | 3.88 mS | 4.98 mS | 3.73 mS | 4.97 mS |
+
+The records too long for CI run on the model as fitted by the bench, by `make model-records` (at tt unless you give RECORD_CORNERS, for example `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold`). Each corner's figures, and any failure, are written to `build/model/records/CORNER/records.txt` and gathered in `build/model/records/summary.md`. The two-tone test drives 898 and 902 MHz at -55 and -50 dBm a tone, refers each third-order product (894 and 906 MHz) to the pins by the gain at its own frequency, and keeps the worse side. The blocker at 920 MHz is raised in 1 dB steps against a -60 dBm wanted tone at 900 MHz until the wanted gain falls by 1 dB. The figures below are from the five-corner run, and every record passed.
+
+| Record | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| gain at 880 MHz | 13.29 dB | 9.60 dB | 13.42 dB | 11.61 dB | 14.16 dB |
+| gain at 900 MHz | 16.05 dB | 14.93 dB | 18.37 dB | 14.26 dB | 18.15 dB |
+| gain at 920 MHz | 11.30 dB | 13.58 dB | 14.97 dB | 9.36 dB | 13.58 dB |
+| input IP3, 898 and 902 MHz at -50 dBm | -21.0 dBm | -21.5 dBm | -26.1 dBm | -19.6 dBm | -23.2 dBm |
+| growth of the third-order products | 2.95 dB/dB | 2.95 dB/dB | 2.92 dB/dB | 2.93 dB/dB | 2.95 dB/dB |
+| 920 MHz blocker that compresses 900 MHz by 1 dB | -27.2 dBm | -31.0 dBm | -34.2 dBm | -25.5 dBm | -29.9 dBm |
+
+Note that the adjacent channels are only 1.3 to 5.3 dB down, because a 31 MHz bandwidth leaves 880 and 920 MHz close to its edges, and ss_hot trims 7 MHz high.
+
+The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws the diode of the array's tail branch in `bisq_bias` twice as wide, which halves every unit tail current. `make fault-model` applies it to a copy in `build/fault_model`, rebuilds the netlists and runs the `ac` and `model` benches there at tt and ff_hot. The trim then runs out of Q code at ff_hot, where the bandwidth row fails, and the model shows the weaker array.
+
+| Figure | clean tt | faulted tt | clean ff_hot | faulted ff_hot |
+|---|---|---|---|---|
+| trimmed Q code | 36 | 53 | 47 | 63 |
+| -3 dB bandwidth (limit 36 MHz) | 32.10 MHz | 30.92 MHz | 31.51 MHz | 37.74 MHz |
+| model.g_unit_us | 28.5 uS | 19.4 uS | 21.3 uS | 14.8 uS |
 
 ## Layout
 
@@ -136,7 +191,8 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `spice/` | the levels above the leaves: `bisq_core`, `bisq`, the coil model and the leads outside the core |
 | `layout/` | the Magic scripts that draw the core, one for each block and one that assembles them, and the picture script |
 | `flow/` | the finger merge for the extracted core and the configuration that `make extract` uses |
-| `benches/` | ngspice testbenches, the shared fixture, the trim search and the crossing corners |
+| `benches/` | ngspice testbenches, the shared fixture, the trim search, the model bench and the crossing corners |
+| `model/` | the Verilog-A model, its fits, its decks and the records made with it |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the flow scripts' tests and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
 | `doc/` | the design review table, the notes on design failures, the crossing runs and the layout picture |
