@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design by reviewers who had only the requirements and the
 plan, and a second set of cases was found later by reading the plan and the specification.
 Each finding below is kept with its failing case, its severity, the fix and the bench or run
-that covers it now. Where the covering part is not built yet, the finding is listed in
-``signoff/pending`` and the part named here will carry it.
+that covers it now.
 
 .. list-table::
    :header-rows: 1
@@ -29,16 +28,18 @@ that covers it now. Where the covering part is not built yet, the finding is lis
        conductance resonates high.
      - serious
      - The shifter pole sits near 3.8 GHz at tt. The bank's centre code absorbs the pull,
-       and the model will hold a complex unit admittance.
+       and the model holds a complex unit admittance (1.56 to 1.78 fF a code in the
+       ``model`` bench's fit).
      - ``shifter`` (``lag_deg`` at most 14 degrees), the codes and centre printed by ``ac``,
-       and ``model_agreement`` once the model exists
+       and ``model_agreement`` at every corner
    * - R3
      - Q enhancement multiplies the model's fit error, so a unit conductance fitted apart
        from the core puts the model more than 1 dB off.
      - serious
-     - The model will take loss and unit admittance from AC runs of the whole core at two or
-       three Q codes around the trimmed one, and run at the transistors' own codes.
-     - ``model_agreement`` at every corner, once the model exists
+     - The model takes loss and unit admittance from AC runs of the whole circuit at the
+       trimmed Q code and three codes either side, and runs at the transistors' own codes.
+       Its gain is within 0.015 dB of the transistors at every corner.
+     - ``model_agreement`` at every corner
    * - R4
      - The common mode resonates near 2.5 GHz, where the source followers show a negative
        conductance, and no differential row sees it.
@@ -73,8 +74,10 @@ that covers it now. Where the covering part is not built yet, the finding is lis
    * - R8
      - A cut serial frame loads an oscillating Q code.
      - minor
-     - The code register will apply a frame only when exactly ten bits arrived.
-     - the logic bench's cut-frame case, once ``bisq_ctrl`` exists
+     - The code register applies a frame only when exactly ten bits arrived.
+     - the logic bench's frames of 0 to 9 and of 11 or more bits; the planted fault
+       ``long_frame_applied.patch`` shows that the bench catches a register that applies
+       a long frame
    * - R9
      - The shifter pole sat below 3 f0 with a full-scale array on it.
      - minor

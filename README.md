@@ -1,6 +1,6 @@
 # BISQ
 
-BISQ is a 900 MHz Q-enhanced LC bandpass front end on SKY130 for a sub-GHz receiver. It amplifies one 20 MHz channel ahead of the mixer, in place of an off-chip SAW filter. A PFET common-source pair drives a centre-tapped 16 nH tank, whose loss is mostly cancelled by a 6-bit binary-weighted array of PFET cross-coupled cells at moderate overdrive, so the loaded bandwidth falls from about 130 MHz to about 31 MHz. A 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. Every active device in the signal path is a PFET at 0.2 to 0.3 V of overdrive, where its channel noise stays close to the long-channel value, so the headline figure is a low noise figure at 3 % bandwidth.
+BISQ is a 900 MHz Q-enhanced LC bandpass front end on SKY130 for a sub-GHz receiver. It amplifies one 20 MHz channel ahead of the mixer, in place of an off-chip SAW filter. A PFET common-source pair drives a centre-tapped 16 nH tank, whose loss is mostly cancelled by a 6-bit binary-weighted array of PFET cross-coupled cells at moderate overdrive, so the loaded bandwidth falls from about 120 MHz to about 31 MHz. A 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. Every active device in the signal path is a PFET at 0.2 to 0.3 V of overdrive, where its channel noise stays close to the long-channel value, so the headline figure is a low noise figure at 3 % bandwidth.
 
 ```
   in_p, in_n                                  q[5:0]              f[3:0]
@@ -23,6 +23,8 @@ BISQ is a 900 MHz Q-enhanced LC bandpass front end on SKY130 for a sub-GHz recei
 ```
 
 The circuit is non-inverting from (in_p - in_n) to (out_p - out_n), because the input drains are crossed.
+
+The datasheet, `doc/datasheet.md`, is the user guide: pins, trim, the code register's frame, the electrical characteristics over the corners, the typical curves, and the dynamic range against the reference paper. This README covers how the design is built and signed off.
 
 ## Ports
 
@@ -148,6 +150,30 @@ The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws
 | -3 dB bandwidth (limit 36 MHz) | 32.10 MHz | 30.92 MHz | 31.51 MHz | 37.74 MHz |
 | model.g_unit_us | 28.5 uS | 19.4 uS | 21.3 uS | 14.8 uS |
 
+## Code register
+
+`bisq_ctrl` (`rtl/bisq_ctrl.sv`) loads the Q and frequency codes from one ten-bit serial frame and applies them on the rising edge of csn, only when exactly ten bits arrived. Its frame, timing and reset are described in `rtl/bisq_ctrl.md`. The `logic` bench runs its self-checking testbench and its reset test in Icarus, and the `flow` bench takes it through the stock OpenROAD flow for sky130hd with the slow and fast Liberty corners and a 5 % derate. Both run once, with no corner. The figures below are from the CI run described under CI.
+
+| Figure | Bench | Limit | Value |
+|---|---|---|---|
+| testbench failures | logic | at most 0 | 0 |
+| outputs unknown after reset | logic | at most 0 | 0 |
+| routing and antenna violations | flow | at most 0 | 0 |
+| worst setup slack, slow and fast | flow | at least 0 ns | 4.871 ns |
+| worst hold slack, slow and fast | flow | at least 0 ns | 0.214 ns |
+
+## Planted faults
+
+Each planted fault is a patch in `tests/faults/` that the sign-off applies to a copy of the project, and each must turn a passing row or check into a failing one.
+
+| Patch | Slip | Configuration | Caught by |
+|---|---|---|---|
+| `uncrossed_cell_gates.patch` | the negative-gm cell's gates wired to the shifter output on their own side | `bisq_core.toml` | LVS |
+| `tank_stub_on_wrong_line.patch` | every block's tank_n pin routed onto the tank_p line, which shorts the tank | `bisq_core.toml` | LVS |
+| `crossed_shifter_outputs.patch` | the shifter outputs crossed, in the netlist and the layout together | `bisq.toml` | bandwidth row |
+| `halved_array_tails.patch` | the array's tail reference diode drawn twice as wide, halving every unit tail | `bisq.toml` | bandwidth row, with the model's unit conductance beside it (Model) |
+| `long_frame_applied.patch` | the register applies a frame of ten or more bits | `bisq.toml` | logic_bench row |
+
 ## Layout
 
 ![The drawn BISQ core](doc/bisq_core_layout.png)
@@ -196,7 +222,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `model/` | the Verilog-A model, its fits, its decks and the records made with it |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the flow scripts' tests and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
-| `doc/` | the design review table, the notes on design failures, the crossing runs and the layout picture |
+| `doc/` | the datasheet with its curves and the script that draws them, the design review table, the notes on design failures, the crossing runs and the layout picture |
 
 ## Trim
 

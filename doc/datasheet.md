@@ -1,0 +1,196 @@
+# BISQ datasheet
+
+BISQ is a 900 MHz bandpass front end for a sub-GHz receiver on SKY130. It selects one 20 MHz channel ahead of the mixer, where a receiver would otherwise use an off-chip SAW filter, with a loaded bandwidth of about 31 MHz (3.5 %) and a noise figure of 3.6 to 6.9 dB over the corners. A PFET common-source pair drives a centre-tapped 16 nH coil of Q 8. A binary-weighted array of 63 unit cells, each a cross-coupled PFET pair at moderate overdrive, cancels most of the tank's loss, a 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. The code register `bisq_ctrl` loads both codes over a three-wire serial port.
+
+Every figure in this datasheet names its source. *Extracted* figures come from the drawn core's C-only extraction, simulated with the coil, buffer, bias and centre-tap damping from their schematics. *Model* figures come from the Verilog-A model, fitted at each corner to runs of the extracted circuit. *Logic* figures come from the code register's testbenches and its OpenROAD flow.
+
+## Block diagram
+
+```
+               sdi, sclk, csn, rst_n
+                        |
+                 +------v------+
+                 |  bisq_ctrl  |
+                 +--+-------+--+
+                    | q[5:0]| f[3:0]
+  in_p, in_n        |       |
+ +----v-------+     |  +----v---------+  +--------------+
+ | input pair +--+--|--+ MIM bank     |  | bias mirror  |<-- ibias (50 uA)
+ | PFET CS    |  |  |  | fixed + 4 bit|  | vbp vbq vgi  |
+ +------------+  |  |  +--------------+  +--------------+
+                 |  |
+   tank_p, tank_n+--|-------------------------+
+                 |  +--> +----------------+   |   +-------------+
+   +----------+  +-----> | negative-gm    |   +-->| PFET buffer +--> out_p, out_n
+   | 16 nH    |  |       | array, 63 units|       +-------------+      (mixer, 100 ohm)
+   | coil Q 8 +--+       +-------^--------+
+   +----+-----+  |               |
+        |        +-----> level shifters
+   40 ohm to vss
+```
+
+The signal path is non-inverting from (in_p - in_n) to (out_p - out_n).
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, 0 V |
+| in_p, in_n | input | RF input at the PFET gates, biased on chip through 10 kohm; AC-couple the source off chip |
+| out_p, out_n | output | buffer outputs into the mixer's 100 ohm differential input |
+| ibias | input | 50 uA reference current, drawn out of the pin towards vss |
+| q5 to q0 | input | Q code, CMOS levels, q5 is the MSB; 0 adds no negative conductance |
+| f3 to f0 | input | frequency code, CMOS levels; a higher code adds capacitance and lowers the centre frequency |
+
+The code register has its own pins:
+
+| Pin | Direction | Description |
+|---|---|---|
+| rst_n | input | asynchronous reset, active low |
+| csn | input | frame select, active low; its rising edge applies a complete frame |
+| sclk | input | serial clock, 50 MHz at most; sdi is taken on its rising edge |
+| sdi | input | serial data, q5 first and f0 last |
+| q[5:0], f[3:0] | output | codes to BISQ's code pins, each straight from a flip-flop |
+
+## Operation
+
+The source is a 200 ohm differential antenna path, AC-coupled to the input gates. The tank nodes sit about 0.16 V above vss, because the coil's centre tap returns the tank current through 40 ohm, so every device that touches the tank is a PFET. The 40 ohm resistor damps the common mode of the tank, which the differential signal never sees. The negative-gm cells are driven through source-follower level shifters and MIM coupling capacitors, which keeps their tails in saturation at 1.62 V. Each unit of the Q code adds a cell tail of 40 uA.
+
+### Trim
+
+The Q code sets the bandwidth and the frequency code sets the centre. Both depend on process, supply and temperature, so you find them at each operating point with a loop around the filter. The testbenches use this procedure, and you can use the same one on a tester or with an on-chip detector:
+
+1. Set the Q code to 32.
+2. Find the frequency code by bisection on the peak of the response, and keep whichever of the last two codes peaks nearer 900 MHz.
+3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and keep the highest code whose bandwidth is at least 30 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
+4. Apply both codes.
+
+The array's lagging admittance pulls the centre down by about 0.57 MHz a Q code, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.3 MHz and the peak gain by about 0.6 dB (`qcode` run at tt below). A frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
+
+### Code register
+
+You load both codes with one frame. Pull csn low, send q[5:0] and then f[3:0], each MSB first on rising sclk edges, and raise csn. The register applies the ten bits together on the rising edge of csn, and only when exactly ten bits arrived while csn was low. A frame with fewer or more bits is discarded and the old codes stay, because a cut frame could otherwise load a large Q code and make the filter oscillate. Keep sclk low while csn is high.
+
+| Timing parameter | Value |
+|---|---|
+| sclk frequency | 50 MHz at most |
+| sdi setup and hold around rising sclk | 5 ns each |
+| csn low to the first rising sclk edge | 10 ns at least |
+| last rising sclk edge to csn rising | 10 ns at least |
+| csn high between frames | 20 ns at least |
+| rst_n released before the next edge of sclk or csn | 10 ns at least |
+
+Reset sets q to 0, so the filter cannot oscillate at power-up, and f to 8, the middle of the bank. A reset during a frame clears the bit count, so that frame is applied only if exactly ten bits follow the release of rst_n.
+
+A Q code step passes through the array while the tails switch. A step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 2.9 dB, which returns within 0.5 dB of its earlier level in 18 ns and within 0.5 dB of its final level in 42 ns (the code-step curve below, at tt). Step the Q code while no wanted signal is present, or in small steps.
+
+## Electrical characteristics
+
+The table gives the minimum, typical and maximum over the five signed-off corners, at each corner's own trimmed codes, with the typical figure at tt. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistors and capacitors high at ss and low at ff. The source is 200 ohm differential and the load is 100 ohm differential with 0.5 pF on each side. Gain is the differential output over the differential voltage at the input pins, and input power is the power available from the source.
+
+Extracted and logic figures come from the CI run of `signoff run signoff/bisq.toml` recorded in the README, and model figures from the same run's `model` bench, except the records, which come from `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold`.
+
+| Parameter | Source | Bench | Min | Typ | Max | Unit | Limit |
+|---|---|---|---|---|---|---|---|
+| Gain at 900 MHz | extracted | `ac` | 14.26 | 16.05 | 18.38 | dB | at least 10 |
+| -3 dB bandwidth | extracted | `ac` | 30.56 | 32.10 | 32.10 | MHz | at most 36 |
+| Gain at 890 and 910 MHz against 900 MHz | extracted | `ac` | 1.83 | 2.16 | 2.67 | dB | at most 3 |
+| Trimmed peak from 900 MHz | extracted | `ac` | 1.5 | 4.0 | 7.0 | MHz | at most 8 |
+| Noise figure at 900 MHz | extracted | `noise` | 3.61 | 5.24 | 6.91 | dB | at most 12 |
+| Input 1 dB compression | extracted | `compression` | -34.4 | -28.8 | -27.2 | dBm | at least -42 |
+| Gain of a -50 dBm tone, by transient | extracted | `function` | 14.22 | 16.01 | 18.37 | dB | at least 10 |
+| Kick decay in 1 us, trimmed and one code above | extracted | `kick` | 206 | 208 | 209 | dB | at least 40 |
+| Same-sign kick decay in 1 us | extracted | `kick` | 94.4 | 98.6 | 103.8 | dB | at least 40 |
+| Q codes from the trim to the first growing resonance | extracted | `ac` | 12 | 15 | 18 | codes | at least 4 |
+| Frequency codes in reserve | extracted | `ac` | 3 | 7 | 7 | codes | at least 2 |
+| Smallest current-source margin | extracted | `headroom` | 0.155 | 0.274 | 0.289 | V | at least 0.1 |
+| Shifter lag at 900 MHz | extracted | `shifter` | 9.4 | 11.7 | 13.7 | deg | at most 14 |
+| Total power at tt | extracted | `power` | | 29.3 | | mW | at most 32 |
+| Power without the output buffer, at tt | extracted | `power` | | 14.5 | | mW | |
+| Model gain error at 900 MHz | model | `model` | 0.006 | 0.007 | 0.015 | dB | at most 1 |
+| Dynamic range in 1 MHz | model | `model` | 75.9 | 80.5 | 80.5 | dB | at least 64 (stretch) |
+| Input 1 dB compression | model | `model` | -34.4 | -28.2 | -26.6 | dBm | |
+| Input IP3, tones at 898 and 902 MHz | model | records | -26.1 | -21.0 | -19.6 | dBm | |
+| Gain at 880 MHz | model | records | 9.60 | 13.29 | 14.16 | dB | |
+| Gain at 920 MHz | model | records | 9.36 | 11.30 | 14.97 | dB | |
+| 920 MHz blocker that compresses 900 MHz by 1 dB | model | records | -34.2 | -27.2 | -25.5 | dBm | |
+| Code register testbench failures | logic | `logic` | | 0 | | | at most 0 |
+| Unknown outputs after reset | logic | `logic` | | 0 | | | at most 0 |
+| Routing and antenna violations | logic | `flow` | | 0 | | | at most 0 |
+| Worst setup slack, slow and fast, 5 % derate | logic | `flow` | | 4.871 | | ns | at least 0 |
+| Worst hold slack, slow and fast, 5 % derate | logic | `flow` | | 0.214 | | ns | at least 0 |
+
+The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The adjacent channels at 880 and 920 MHz lie only 1.3 to 5.3 dB below the wanted channel, because a 31 MHz bandwidth leaves them close to its edges, and ss_hot trims 7 MHz high. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
+
+The trimmed codes at each corner, from the same CI run, are:
+
+| Corner | Q code | Frequency code | Centre |
+|---|---|---|---|
+| tt | 36 | 8 | 896.0 MHz |
+| ss_hot | 40 | 4 | 907.0 MHz |
+| ss_cold | 32 | 5 | 902.5 MHz |
+| ff_hot | 47 | 11 | 895.5 MHz |
+| ff_cold | 30 | 12 | 898.5 MHz |
+
+## Typical curves
+
+Every curve is drawn from runs of the extracted core by `make datasheet-runs` (`signoff sim benches/datasheet/bisq_datasheet.toml`) and `make datasheet-plots` (`doc/plots.py`), and each plot names its run in its footnote.
+
+![Gain against frequency at the five corners](datasheet_gain.png)
+
+The gain peaks within 8 MHz of 900 MHz at every corner after trim. The skirts are those of a single resonator.
+
+![Noise figure against frequency](datasheet_noise_figure.png)
+
+The noise figure is nearly flat across the channel. It is highest at the hot corners, where the input pair's transconductance is lowest.
+
+![Output power against input power](datasheet_compression.png)
+
+At tt the gain falls by 1 dB at -28.9 dBm available input, with -5.9 dBm out into 100 ohm, from ten tones between -60 and -20 dBm. The `compression` bench finds -28.8 dBm by bisection.
+
+![Bandwidth against Q code](datasheet_bandwidth_q.png)
+
+At tt and frequency code 8 the bandwidth falls from 122 MHz at Q code 0 to 32.1 MHz at the trimmed code 36, and the resonance grows from Q code 51.
+
+![Centre frequency against frequency code](datasheet_centre_frequency.png)
+
+Each corner's bank covers 900 MHz with at least three codes to spare on either side. The range is 825 to 1021 MHz at tt.
+
+![Output during a Q code step from 31 to 32](datasheet_codestep.png)
+
+The Q code step is described under Code register.
+
+## Behavioural model
+
+`model/bisq.va` is a Verilog-A model of the whole front end for OpenVAF, which ngspice loads as an OSDI device after `make model`. It holds the input transconductance, the coil with its series loss, the tank capacitance of the frequency code, the array as the Q code times a negative unit conductance and a unit capacitance with tanh compression, the buffer's transconductance and output admittance, and white noise on the input and the tank. Its parameters are fitted at each corner by the `model` bench from AC, .noise and transient runs of the whole extracted circuit at the trimmed codes and at Q codes three either side, and the README's Model section lists them. Use the model for system simulations and for records that are too long for transistors, at the corner whose fit you take from `model_parameters.json` in the bench's run folder.
+
+At tt the fit gives a unit conductance of 28.5 uS and a unit capacitance of 1.77 fF. The tank loses 1.40 mS at Q code 0, coil included, and the trimmed array (code 36) cancels 1.03 mS of it.
+
+## Dynamic range and figure of merit
+
+The reference paper for this design is "Dynamic Range of On-Chip RF Bandpass Filters", whose Section VI reports a 900 MHz Q-enhanced filter with a 16 nH coil of Q 8 and NFET cells. Its figure of merit is the dynamic range in 1 Hz over the DC power, with the output buffer left out. BISQ's figures are from the model's dynamic range and the `power` bench at tt.
+
+| Figure | Reference paper, measured | BISQ at tt |
+|---|---|---|
+| Centre frequency | 900 MHz | 900 MHz |
+| -3 dB bandwidth | 20 MHz | 32.1 MHz |
+| Gain | 11 dB | 16.1 dB |
+| Noise figure | 21 dB | 5.2 dB |
+| Dynamic range in 1 MHz | 78 dB | 80.5 dB (model) |
+| Dynamic range in 1 Hz | 137 dB Hz | 140.5 dB Hz (model) |
+| DC power, output buffer excluded | 39 mW | 14.5 mW |
+| Figure of merit | 121 dB Hz/mW | 128.9 dB Hz/mW |
+
+The paper takes its dynamic range at the output, as the 1 dB compressed output power over the output noise floor, and BISQ takes it at the input, as the input 1 dB point over the input-referred noise. At the 1 dB point the output is 1 dB short of the linear gain, so an output-referred figure would read about 1 dB lower. The lowest dynamic range over the corners is 75.9 dB, at ss_cold, where the array compresses first. BISQ's noise figure is 16 dB lower than the paper's, which the PFET input pair and cells at moderate overdrive give. Its input compression point is lower too, -28.8 dBm at tt against about -15 dBm for the paper's design (from the paper's output compression point of -5.5 dBm and its 11 dB of gain), because BISQ has 5 dB more gain and runs from 1.8 V instead of 3 V. The dynamic range therefore gains only 2.5 dB in 1 MHz (3.5 dB in 1 Hz, where the paper corrects for its analyser's noise bandwidth), and the figure of merit gains 8 dB, mostly from the lower power.
+
+## Crossings and mismatch
+
+The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at three crossings where the passives move against the transistors (ss_cold with low passives, ff_cold with high passives, ss_hot with low passives), and every row held there. The tightest crossing was ss_hot with low passives, with 0.150 V of current-source margin and 13.3 degrees of shifter lag. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 94 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs.
+
+The kick rows also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. The worst sample decayed by 207.9 dB at the trimmed code and 208.2 dB one code above, against the 40 dB limit (CI run of `signoff run signoff/bisq.toml`). The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (12 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
+
+## Layout
+
+![The drawn BISQ core](bisq_core_layout.png)
+
+The core measures 255 um by 162 um and holds the input pair, the level shifters, the negative-gm array and the capacitor bank. It is DRC clean in Magic and in the PDK's KLayout deck and matches its schematic in netgen (`signoff run signoff/bisq_core.toml`). The coil stays outside the core as a lumped model. The picture is made by `make layout-png`.
