@@ -201,13 +201,13 @@ Two configurations are signed off. `signoff/bisq_core.toml` judges the drawn cor
 | Command | What it does |
 |---|---|
 | `make signoff` | netlists the xschem cells, draws and extracts the core, and runs both configurations whole |
-| `make test` | the test command that CI runs: the flow scripts' tests (`pytest`), then `make signoff` |
+| `make test` | the test command that CI runs: the Python tests (`pytest`), then `make signoff` |
 
 While you design, run one bench at one corner, for example `signoff sim signoff/bisq.toml ac --corner tt`. Add `--schematic` to simulate the core's schematic in place of its extraction, except in the `headroom` bench, which reads the extracted core's net names. `make codestep` runs the Q code step from 31 to 32 at tt, which is a datasheet run and gates nothing.
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest where it is missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone, with an empty HOME and `CI=true`, on this 8-core machine took 564 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, where only the rows of the parts in `signoff/pending` are open.
+`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone, with an empty HOME and `CI=true`, on this 8-core machine took 723 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core, with the `model` bench at five corners and the code register's flow beside it. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, with `signoff/pending` empty and all five planted faults caught.
 
 ## Layout of the repository
 
@@ -221,7 +221,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `benches/` | ngspice testbenches, the shared fixture, the trim search, the model bench, the crossing corners and the code register's Icarus testbenches |
 | `model/` | the Verilog-A model, its fits, its decks and the records made with it |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `tests/` | the flow scripts' tests and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
+| `tests/` | the Python tests of the scripts, the model and its fits, and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
 | `doc/` | the datasheet with its curves and the script that draws them, the design review table, the notes on design failures, the crossing runs and the layout picture |
 
 ## Trim

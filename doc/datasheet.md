@@ -99,8 +99,9 @@ Extracted and logic figures come from the CI run of `signoff run signoff/bisq.to
 | Noise figure at 900 MHz | extracted | `noise` | 3.61 | 5.24 | 6.91 | dB | at most 12 |
 | Input 1 dB compression | extracted | `compression` | -34.4 | -28.8 | -27.2 | dBm | at least -42 |
 | Gain of a -50 dBm tone, by transient | extracted | `function` | 14.22 | 16.01 | 18.37 | dB | at least 10 |
-| Kick decay in 1 us, trimmed and one code above | extracted | `kick` | 206 | 208 | 209 | dB | at least 40 |
-| Same-sign kick decay in 1 us | extracted | `kick` | 94.4 | 98.6 | 103.8 | dB | at least 40 |
+| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 205.8 | 208.3 | 209.0 | dB | at least 40 |
+| Kick decay in 1 us, one Q code above | extracted | `kick` | 206.1 | 208.6 | 209.4 | dB | at least 40 |
+| Same-sign kick decay in 1 us, trimmed Q code | extracted | `kick` | 94.4 | 98.6 | 103.8 | dB | at least 40 |
 | Q codes from the trim to the first growing resonance | extracted | `ac` | 12 | 15 | 18 | codes | at least 4 |
 | Frequency codes in reserve | extracted | `ac` | 3 | 7 | 7 | codes | at least 2 |
 | Smallest current-source margin | extracted | `headroom` | 0.155 | 0.274 | 0.289 | V | at least 0.1 |

@@ -25,18 +25,9 @@ Every output comes straight from a flip-flop.
 Pull csn low, send q[5:0] and then f[3:0], each MSB first, and raise csn. The bits are taken on
 rising sclk edges. sclk must stay low while csn is high.
 
-| Parameter | Value |
-|---|---|
-| sclk frequency | 50 MHz at most |
-| sdi setup and hold around rising sclk | 5 ns each |
-| csn low to the first rising sclk edge | 10 ns at least |
-| last rising sclk edge to csn rising | 10 ns at least |
-| csn high between frames | 20 ns at least |
-| rst_n released before the next edge of sclk or csn | 10 ns at least |
-
-The flow's constraints follow these figures. Its SDC clocks sclk at 20 ns and csn as a second clock
-of the same period that rises 10 ns after sclk, so every path between the two domains gets
-half a period.
+The frame's timing limits are tabled in the BISQ datasheet, under Code register, and the flow's
+constraints follow them. Its SDC clocks sclk at 20 ns and csn as a second clock of the same
+period that rises 10 ns after sclk, so every path between the two domains gets half a period.
 
 ## Reset
 
