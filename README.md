@@ -152,7 +152,7 @@ The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws
 
 ## Code register
 
-`bisq_ctrl` (`rtl/bisq_ctrl.sv`) loads the Q and frequency codes from one ten-bit serial frame and applies them on the rising edge of csn, only when exactly ten bits arrived. Its frame, timing and reset are described in `rtl/bisq_ctrl.md`. The `logic` bench runs its self-checking testbench and its reset test in Icarus, and the `flow` bench takes it through the stock OpenROAD flow for sky130hd with the slow and fast Liberty corners and a 5 % derate. Both run once, with no corner. The figures below are from the CI run described under CI.
+`bisq_ctrl` (`rtl/bisq_ctrl.sv`) loads the Q and frequency codes from one ten-bit serial frame and applies them on the rising edge of csn, only when exactly ten bits arrived. Its frame, timing and reset are described in `rtl/bisq_ctrl.md`. The `logic` bench runs its self-checking testbench and its reset test in Icarus, and the `flow` bench takes it through the stock OpenROAD flow for sky130hd with the slow and fast Liberty corners and a 5 % derate. Both run once, with no corner. The register is not in the transistor benches, because it only holds the code pins steady between frames, so those benches drive the code pins directly through 1 kohm with 100 ps edges. The figures below are from the CI run described under CI.
 
 | Figure | Bench | Limit | Value |
 |---|---|---|---|

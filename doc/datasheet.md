@@ -54,7 +54,7 @@ The code register has its own pins:
 
 ## Operation
 
-The source is a 200 ohm differential antenna path, AC-coupled to the input gates. The tank nodes sit about 0.16 V above vss, because the coil's centre tap returns the tank current through 40 ohm, so every device that touches the tank is a PFET. The 40 ohm resistor damps the common mode of the tank, which the differential signal never sees. The negative-gm cells are driven through source-follower level shifters and MIM coupling capacitors, which keeps their tails in saturation at 1.62 V. Each unit of the Q code adds a cell tail of 40 uA.
+The source is a 200 ohm differential antenna path, AC-coupled to the input gates. The tank nodes sit about 0.16 V above vss (0.159 V in a scratch transient of the extracted core at tt, read from its waveform), because the coil's centre tap returns the tank current through 40 ohm, so every device that touches the tank is a PFET. The 40 ohm resistor damps the common mode of the tank, which the differential signal never sees. The negative-gm cells are driven through source-follower level shifters and MIM coupling capacitors, which keeps their tails in saturation at 1.62 V. Each unit of the Q code adds a cell tail of 40 uA.
 
 ### Trim
 
@@ -65,7 +65,7 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and keep the highest code whose bandwidth is at least 30 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
 4. Apply both codes.
 
-The array's lagging admittance pulls the centre down by about 0.57 MHz a Q code, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.3 MHz and the peak gain by about 0.6 dB (`qcode` run at tt below). A frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
+The array's lagging admittance pulls the centre down by about 0.57 MHz a Q code, from 916.6 MHz at code 0 to 896.0 MHz at code 36, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.3 MHz and the peak gain by about 0.6 dB. These figures are from the `qcode` run at tt and frequency code 8 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
 
 ### Code register
 

@@ -59,3 +59,11 @@ After the array's tail units went to 33 uA, the `headroom` bench on the extracte
 On the schematic the shifter's pole sat at 3.2 GHz at ss_hot with 10.1 degrees of lag at 900 MHz. The first extraction gave 1.72 GHz and 19.5 degrees, and missed the 14 degree row at four corners. Scratch copies of the extracted netlist, each with one group of wiring capacitors taken out, located the cause: without the wiring on the shifter output lines the lag fell to 14.1 degrees, without the wiring on the follower nodes to 14.8 degrees, and without the 34 fF from each output line to the opposite tank line alone to 16.5 degrees. The follower node carries its own n-well, whose capacitance to the substrate the schematic's devices do not include, and the output lines run the length of the array beside the tank lines.
 
 Four changes followed, each measured with the `shifter` bench at ss_hot on the extracted core. The shifters moved under the array's west end, where the array takes its gate lines, so the output buses in the channel are half as long, and a vss bus now separates them from the tank lines (18.9 degrees). Each shifter got 30 mirror units instead of 20 (16.8 degrees). The array's gate straps now run beside the tank strap of their own phase, ls_p beside tank_p, which turns the coupling from a loss of swing into a small feed-forward (14.9 degrees). Last, the mirror master in `bisq_bias` went from 12 um to 10 um, so every mirror unit of the core carries 60 uA rather than 50 uA, with the buffer's mirror narrowed to keep it at 4 mA and the cell replica's resistor shortened to 11.5 um to keep its sink out of triode (13.7 degrees, 29.3 mW at tt, `signoff sim signoff/bisq.toml shifter power`).
+
+## Code register flow short of setup slack
+
+The first run of the stock flow on `bisq_ctrl` gave -4.72 ns of setup slack at the slow corner and -4.92 ns at the fast one, and its router needed 17 passes to clear one spacing fault. rst_n was timed against the sclk clock, and its recovery to the flops that csn clocks set the failing paths. rst_n is released with the bus idle, so the SDC now bounds it as a half-period limit on the reset tree with no hold check, and the die was fixed at 90 um by 90 um with room between the pins and the power stripes. The `flow` bench then gave 4.871 ns of setup slack, 0.214 ns of hold slack and no violation. The failing figures are from scratch runs of the flow, not kept.
+
+## Model fit misses
+
+Three misses were met while fitting the Verilog-A model, each in a scratch run of the `model` bench at one corner. With the coil's loss folded into a parallel conductance, the model put the peak 2 MHz off and the bandwidth 1.5 MHz narrow, so the coil's series resistance (11.3 ohm, from the coil model) is now its own element. With a constant conductance at each input pin, the model became unstable at ss_hot, where the pins' conductance is negative (-0.07 mS) through the input pair's gate-drain capacitance to the swinging tank, so that capacitance is now fitted and drawn to the opposite tank node. A second white noise source on an unnamed branch between the tank nodes was dropped from .noise in this OpenVAF and ngspice build, so each noise source now has a named branch, and a test compares the model's noise with its closed form.
