@@ -37,14 +37,21 @@ build/layout/bisq_core.mag: $(wildcard layout/*.tcl)
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bisq_core.tcl </dev/null
 	@test -s $@
 
-# Fingers of the extraction are merged as the schematic draws them (W and nf of a device),
+# The extraction keeps the wiring resistance of the nets that carry the tank's current, and
+# shorts it elsewhere, because the whole core with resistance made one ac run take over
+# 15 minutes. Fingers are then merged as the schematic draws them (W and nf of a device),
 # because some 660 separate fingers made transients more than ten times slower.
+TANK_NETS := tank_p tank_n 'xbank_plate_*'
+
 extract: build/extracted/bisq_core_merged.spice
 
-build/extracted/bisq_core.spice: build/layout/bisq_core.mag build/xschem/bisq_core.spice
+build/extracted/bisq_core.spice: build/layout/bisq_core.mag build/xschem/bisq_core.spice flow/bisq_core_extract.toml
 	signoff extract flow/bisq_core_extract.toml bisq_core
 
-build/extracted/bisq_core_merged.spice: build/extracted/bisq_core.spice flow/merge_fingers.py
+build/extracted/bisq_core_reduced.spice: build/extracted/bisq_core.spice flow/reduce_wiring.py
+	python3 flow/reduce_wiring.py $< $@ $(TANK_NETS)
+
+build/extracted/bisq_core_merged.spice: build/extracted/bisq_core_reduced.spice flow/merge_fingers.py
 	python3 flow/merge_fingers.py $< $@
 
 # Picture of the drawn core for the datasheet, committed as doc/bisq_core_layout.png

@@ -3,7 +3,7 @@
 
 import re
 import sys
-from collections import OrderedDict
+from collections import Counter, OrderedDict
 
 MOSFETS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", "sky130_fd_pr__pfet_01v8_lvt")
 SUMMED = ("w", "ad", "as", "pd", "ps")
@@ -13,6 +13,11 @@ SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 
 
 class NetlistError(Exception):
     pass
+
+
+def net(node):
+    """Net of a node, where an extraction with resistance names its pieces NET__SUFFIX"""
+    return node.split("__", 1)[0]
 
 
 def number(text):
@@ -56,7 +61,11 @@ def parse_mosfet(fields):
 
 
 def merge(lines):
-    """Merge MOSFET fingers that share gate, body, model, length and the drain-source pair"""
+    """Merge MOSFET fingers that share gate, body, model, length and the drain-source pair
+
+    Fingers on different pieces of one net merge too, and the merged device is joined at
+    the piece that most of its fingers reach.
+    """
     lines = join_continuations(lines)
     groups = OrderedDict()
     order = []
@@ -67,17 +76,22 @@ def merge(lines):
             order.append(("line", line))
             continue
         drain, gate, source, body, model, parameters = device
-        key = (model, round(parameters["l"], 9), gate, body, tuple(sorted((drain, source))))
+        key = (model, round(parameters["l"], 9), net(gate), net(body),
+               tuple(sorted((net(drain), net(source)))))
         if key not in groups:
-            groups[key] = {"name": fields[0], "drain": drain, "source": source, "fingers": 0,
-                           "sums": dict.fromkeys(SUMMED, 0.0)}
+            groups[key] = {"name": fields[0], "drain_net": net(drain), "fingers": 0,
+                           "sums": dict.fromkeys(SUMMED, 0.0),
+                           "pieces": {role: Counter() for role in ("drain", "gate", "source", "body")}}
             order.append(("device", key))
         group = groups[key]
         group["fingers"] += 1
-        if drain != group["drain"]:
+        if net(drain) != group["drain_net"]:
+            drain, source = source, drain
             parameters = dict(parameters)
             parameters["ad"], parameters["as"] = parameters.get("as", 0.0), parameters.get("ad", 0.0)
             parameters["pd"], parameters["ps"] = parameters.get("ps", 0.0), parameters.get("pd", 0.0)
+        for role, node in (("drain", drain), ("gate", gate), ("source", source), ("body", body)):
+            group["pieces"][role][node] += 1
         for name in SUMMED:
             group["sums"][name] += parameters.get(name, 0.0)
 
@@ -86,11 +100,13 @@ def merge(lines):
         if kind == "line":
             merged.append(item)
             continue
-        model, length, gate, body, _ = item
+        model, length, _, _, _ = item
         group = groups[item]
         sums = group["sums"]
+        drain, gate, source, body = (group["pieces"][role].most_common(1)[0][0]
+                                     for role in ("drain", "gate", "source", "body"))
         merged.append(
-            f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model}"
+            f"{group['name']} {drain} {gate} {source} {body} {model}"
             f" l={length:.6g} w={sums['w']:.6g} nf={group['fingers']}"
             f" ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
     return merged, sum(group["fingers"] for group in groups.values()), len(groups)

@@ -26,7 +26,7 @@ C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.35
 W=250
-nf=25
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,7 +44,7 @@ C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=tail}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2
 L=0.35
 W=250
-nf=25
+nf=50
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
