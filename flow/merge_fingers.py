@@ -60,16 +60,15 @@ def parse_mosfet(fields):
     return fields[1], fields[2], fields[3], fields[4], fields[5], parameters
 
 
-def merge(lines):
-    """Merge MOSFET fingers that share gate, body, model, length and the drain-source pair
+def group_fingers(lines):
+    """Group MOSFET fingers that share gate, body, model, length and the drain-source pair
 
-    Fingers on different pieces of one net merge too, and the merged device is joined at
-    the piece that most of its fingers reach.
+    Fingers on different pieces of one net group together too. Returns the lines in order,
+    with each group standing where its first finger stood, and the groups by key.
     """
-    lines = join_continuations(lines)
     groups = OrderedDict()
     order = []
-    for line in lines:
+    for line in join_continuations(lines):
         fields = line.split()
         device = parse_mosfet(fields) if fields and fields[0][0] in "Xx" else None
         if device is None:
@@ -79,12 +78,12 @@ def merge(lines):
         key = (model, round(parameters["l"], 9), net(gate), net(body),
                tuple(sorted((net(drain), net(source)))))
         if key not in groups:
-            groups[key] = {"name": fields[0], "drain_net": net(drain), "fingers": 0,
+            groups[key] = {"name": fields[0], "drain_net": net(drain), "members": [],
                            "sums": dict.fromkeys(SUMMED, 0.0),
                            "pieces": {role: Counter() for role in ("drain", "gate", "source", "body")}}
             order.append(("device", key))
         group = groups[key]
-        group["fingers"] += 1
+        group["members"].append(fields[0])
         if net(drain) != group["drain_net"]:
             drain, source = source, drain
             parameters = dict(parameters)
@@ -94,7 +93,18 @@ def merge(lines):
             group["pieces"][role][node] += 1
         for name in SUMMED:
             group["sums"][name] += parameters.get(name, 0.0)
+    return order, groups
 
+
+def members(lines):
+    """Fingers of each merged device, by the merged device's name"""
+    _, groups = group_fingers(lines)
+    return {group["name"]: list(group["members"]) for group in groups.values()}
+
+
+def merge(lines):
+    """Merge grouped fingers into one device each, joined at the pieces most of them reach"""
+    order, groups = group_fingers(lines)
     merged = []
     for kind, item in order:
         if kind == "line":
@@ -107,9 +117,9 @@ def merge(lines):
                                      for role in ("drain", "gate", "source", "body"))
         merged.append(
             f"{group['name']} {drain} {gate} {source} {body} {model}"
-            f" l={length:.6g} w={sums['w']:.6g} nf={group['fingers']}"
+            f" l={length:.6g} w={sums['w']:.6g} nf={len(group['members'])}"
             f" ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
-    return merged, sum(group["fingers"] for group in groups.values()), len(groups)
+    return merged, sum(len(group["members"]) for group in groups.values()), len(groups)
 
 
 def main(argv):

@@ -6,7 +6,8 @@ S {}
 E {}
 T {BISQ output buffer} -460 -420 0 0 0.5 0.5 {}
 T {source followers into the mixer, 4 mA each
-3 mA gave 0.50 into 50 ohm at ff_hot, 4 mA gives 0.55
+2.3 mA peak flows at the 1 dB point into 100 ohm
+and 0.5 pF; 3 mA costs 1.5 dB of compression
 pfet_01v8 at L 0.15: least gate load on the tank
 for this gm; its low gds costs only 0.04 of gain
 well tied to the source} -60 80 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ gm near 10 mS a device at 1.2 mA, Vov about 0.2 V;
 0.8 mA left ff_hot at 11 dB of gain
 L 0.35: pfet_01v8 at L 0.15 has gm/gds of 8
 and would double the tank loss
+50 fingers of 5 um, as drawn
 well tied to the shared tail} -60 80 0 0 0.2 0.2 {}
 T {shared tail, 2.4 mA
 40 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
