@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
 .PHONY: all netlists layout extract layout-png model model-records fault-model pytest signoff test codestep \
-	crossings crossings-corners crossings-coupling datasheet-runs datasheet-plots logic flow clean
+	crossings crossings-corners crossings-coupling drift datasheet-runs datasheet-plots logic flow clean
 
 all: netlists
 
@@ -116,6 +116,10 @@ crossings-corners: netlists extract
 
 crossings-coupling: netlists extract
 	signoff sim signoff/bisq.toml kick --corner tt,ff_hot,ff_cold --samples 0 --at coil_k=0,0.35,0.7 --out build/crossings/coupling
+
+# Codes trimmed at 27 C and 1.8 V, held at the edges of the hold window, at every corner
+drift: netlists extract
+	signoff sim signoff/bisq.toml drift --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2 --out build/drift
 
 # Datasheet curves, outside CI
 # The runs write their curves into build/datasheet, and doc/plots.py draws them into doc/datasheet_*.png.

@@ -20,6 +20,15 @@ let trim_fpk_hi = 0
 let trim_pass_fpk = 0
 let trim_pass_sbw = 0
 
+* Q code target and flatness edge
+* A held trim widens about as much at 47 C as it narrows at 7 C, so the target is the middle
+* of 28.3 to 36 MHz, raised by the 0.2 to 0.3 MHz by which the held extremes sit below the
+* trimmed bandwidth. No code narrower than the flatness edge (3 dB at 890 or 910 MHz) is taken.
+let trim_target = 32.4e6
+let trim_floor = 28.3e6
+let trim_sbw_lo = 0
+let trim_sbw_hi = 0
+
 * even phases search f at the current q, odd phases search q at the current f
 * a fifth pass only applies the trimmed codes
 while trim_phase < 5
@@ -97,11 +106,12 @@ while trim_phase < 5
       let trim_fpk_hi = trim_pass_fpk
     end
   else
-    if trim_pass_sbw >= 30e6
+    if trim_pass_sbw >= trim_target
       let trim_lo = trim_mid
-      let trim_sbw = trim_pass_sbw
+      let trim_sbw_lo = trim_pass_sbw
     else
       let trim_hi = trim_mid
+      let trim_sbw_hi = trim_pass_sbw
     end
   end
 
@@ -126,9 +136,22 @@ while trim_phase < 5
       let trim_lo = 0
       let trim_hi = 64
     else
+      * keep the nearer of the two codes about the target, never one below the flatness edge
       let trim_q = trim_lo
+      let trim_sbw = trim_sbw_lo
+      if trim_hi < 64 & trim_sbw_hi >= trim_floor
+        if abs(trim_sbw_hi - trim_target) < abs(trim_sbw_lo - trim_target)
+          let trim_q = trim_hi
+          let trim_sbw = trim_sbw_hi
+        end
+      end
+      if trim_hi > 63
+        echo "note: the Q search stopped at code 63, the end of its range"
+      end
       let trim_lo = -1
       let trim_hi = 16
+      let trim_sbw_lo = 0
+      let trim_sbw_hi = 0
     end
     let trim_phase = trim_phase + 1
   end

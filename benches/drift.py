@@ -1,0 +1,199 @@
+#!/usr/bin/env python3
+# BISQ drift bench
+
+import math
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+# import the model package, not the model bench beside this script
+sys.path[0] = str(ROOT)
+
+from model.deck import run_ngspice  # noqa: E402
+from model.fit import FitError  # noqa: E402
+
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.8
+WINDOW = (("cold", 7.0, 1.8), ("hot", 47.0, 1.8), ("low", 27.0, 1.71), ("high", 27.0, 1.89))
+TRIM_MEASURES = ("s_gpk", "s_fpk", "s_flo", "s_fhi", "s_pha", "s_phb")
+EDGE_MEASURES = ("a_flo", "a_fhi")
+HELD_FIGURES = ("gain_db", "bw_signed_mhz", "flatness_db", "centre_mhz", "centre_error_mhz",
+                "q_unstable", "q_margin_codes")
+SAVES = ".save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n)\n"
+
+
+class DriftError(Exception):
+    pass
+
+
+def say(text):
+    print(f"drift: {text}", flush=True)
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise DriftError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
+
+
+def retarget(header, temp, vdd):
+    """The corner's header with its own temperature and supply replaced."""
+    text, temps = re.subn(r"^\.temp[ \t]+\S+[ \t]*$", f".temp {temp:g}", header, flags=re.MULTILINE)
+    text, supplies = re.subn(r"^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$", f".param vdd={vdd:g}", text,
+                             flags=re.MULTILINE)
+    if temps != 1 or supplies != 1:
+        raise DriftError(f"header holds {temps} .temp and {supplies} vdd lines, expected one of each")
+    return text if text.endswith("\n") else text + "\n"
+
+
+def read_figures(text, names):
+    """Values printed as 'name = number'; each must appear and be finite."""
+    values = {}
+    for name in names:
+        matches = re.findall(rf"^[ \t]*{re.escape(name)}[ \t]*=[ \t]*(\S+)[ \t]*$", text, flags=re.MULTILINE)
+        if not matches:
+            raise DriftError(f"{name} is missing from the log")
+        try:
+            value = float(matches[-1])
+        except ValueError:
+            raise DriftError(f"{name} = {matches[-1]} is not a number") from None
+        if not math.isfinite(value):
+            raise DriftError(f"{name} is {matches[-1]}")
+        values[name] = value
+    return values
+
+
+def worst_bandwidth(values):
+    """Widest signed bandwidth, or the strongest growth where any point grows."""
+    values = list(values)
+    if not values:
+        raise DriftError("no bandwidth to judge")
+    growing = [value for value in values if value < 0]
+    return min(growing) if growing else max(values)
+
+
+def window_worst(points):
+    """Worst of each figure over the held points, by the direction that its row judges."""
+    if not points:
+        raise DriftError("no held point to judge")
+    for name, figures in points.items():
+        missing = [figure for figure in HELD_FIGURES if figure not in figures]
+        if missing:
+            raise DriftError(f"{name} lacks {', '.join(missing)}")
+        bad = [figure for figure in HELD_FIGURES if not math.isfinite(figures[figure])]
+        if bad:
+            raise DriftError(f"{name} has no finite {', '.join(bad)}")
+    held = list(points.values())
+    return {
+        "window_bw_mhz": worst_bandwidth(figures["bw_signed_mhz"] for figures in held),
+        "window_flatness_db": max(figures["flatness_db"] for figures in held),
+        "window_gain_db": min(figures["gain_db"] for figures in held),
+        "window_centre_error_mhz": max(figures["centre_error_mhz"] for figures in held),
+        "window_q_margin_codes": min(figures["q_margin_codes"] for figures in held),
+    }
+
+
+def point_figures(name, figures):
+    return [(f"bw_{name}_mhz", figures["bw_signed_mhz"]), (f"flatness_{name}_db", figures["flatness_db"]),
+            (f"gain_{name}_db", figures["gain_db"]), (f"centre_{name}_mhz", figures["centre_mhz"]),
+            (f"centre_error_{name}_mhz", figures["centre_error_mhz"]),
+            (f"q_unstable_{name}", figures["q_unstable"]), (f"q_margin_{name}_codes", figures["q_margin_codes"])]
+
+
+# decks
+
+def circuit(env, title, temp, vdd):
+    header = pathlib.Path(env["SIGNOFF_HEADER"]).read_text()
+    return (f"* {title}\n"
+            + retarget(header, temp, vdd)
+            + f".include {env['SIGNOFF_NETLIST']}\n"
+            + f".include {ROOT}/spice/bisq_coil.spice\n"
+            + f".include {ROOT}/spice/bisq_leads.spice\n"
+            + f".include {ROOT}/spice/bisq.spice\n"
+            + f".include {ROOT}/benches/bisq_fixture.spice\n"
+            + "vin src 0 dc 0 ac 1\nvcm src_cm 0 0\n" + SAVES)
+
+
+def trim(env, folder):
+    deck = (circuit(env, f"BISQ drift trim at {env['SIGNOFF_CORNER']}", TRIM_TEMP, TRIM_VDD)
+            + ".control\nset num_threads=1\n"
+            + f".include {ROOT}/benches/trim.ctl\n"
+            + "print trim_q trim_f trim_f_bracketed trim_sbw\n.endc\n.end\n")
+    text = run_ngspice(deck, folder, "trim", may_fail=TRIM_MEASURES)
+    codes = read_figures(text, ("trim_q", "trim_f", "trim_f_bracketed", "trim_sbw"))
+    return int(round(codes["trim_q"])), int(round(codes["trim_f"])), int(round(codes["trim_f_bracketed"])), codes["trim_sbw"]
+
+
+def held_control(q_code, f_code, vdd):
+    codes = "".join(f"alter vq{bit} dc = {((q_code >> bit) & 1) * vdd:g}\n" for bit in range(6))
+    codes += "".join(f"alter vf{bit} dc = {((f_code >> bit) & 1) * vdd:g}\n" for bit in range(4))
+    return (".control\nset num_threads=1\n"
+            + f"setplot const\nlet held_q = {q_code}\n"
+            + codes
+            + f".include {ROOT}/benches/response.ctl\n"
+            # Sign the bandwidth by the margin search's own phase test at the held code, so that
+            # a growing resonance is never read as a narrow one.
+            + "let h_phase = cph((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))\n"
+            + "let h_pha = 0\nlet h_phb = 0\n"
+            + "let h_fa = a_fpk - 4e6\nlet h_fb = a_fpk + 4e6\n"
+            + "meas ac h_pha find h_phase at=$&h_fa\nmeas ac h_phb find h_phase at=$&h_fb\n"
+            + "let bw_signed_mhz = bw_mhz\nset held_grows = 0\n"
+            + "if h_phb > h_pha\n  let bw_signed_mhz = -bw_mhz\n  set held_grows = 1\nend\n"
+            + "print gain_db bw_signed_mhz flatness_db centre_mhz centre_error_mhz\n"
+            + "setplot const\nlet margin_lo = held_q\nlet margin_hi = 64\n"
+            + "if $held_grows = 1\n  let margin_lo = -1\n  let margin_hi = held_q\nend\n"
+            + f".include {ROOT}/benches/margin.ctl\n"
+            + "let q_margin_codes = q_unstable - held_q\n"
+            + "print q_unstable q_margin_codes\n.endc\n")
+
+
+def hold(env, folder, name, temp, vdd, q_code, f_code):
+    deck = (circuit(env, f"BISQ drift held at {env['SIGNOFF_CORNER']} {name}", temp, vdd)
+            + held_control(q_code, f_code, vdd) + ".end\n")
+    text = run_ngspice(deck, folder, f"held_{name}", may_fail=EDGE_MEASURES)
+    return read_figures(text, HELD_FIGURES)
+
+
+def main():
+    env = environment()
+    folder = pathlib.Path(env["SIGNOFF_DIR"])
+    corner = env["SIGNOFF_CORNER"]
+    own = ("corner", float(env["SIGNOFF_TEMP"]), float(env["SIGNOFF_VDD"]))
+
+    # trim at the middle of the window
+    say(f"corner {corner}, trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
+    q_code, f_code, f_bracketed, trim_sbw = trim(env, folder)
+    say(f"trimmed codes q {q_code} f {f_code}, signed bandwidth {trim_sbw / 1e6:.2f} MHz")
+
+    # hold the codes at the window's edges, the trim point and the corner's own point
+    points = {}
+    for name, temp, vdd in WINDOW + (("trim", TRIM_TEMP, TRIM_VDD), own):
+        points[name] = hold(env, folder, name, temp, vdd, q_code, f_code)
+        say(f"{name} at {temp:g} C and {vdd:g} V, bandwidth {points[name]['bw_signed_mhz']:.2f} MHz, "
+            f"first growing code {points[name]['q_unstable']:g}")
+    window = window_worst({name: points[name] for name, _, _ in WINDOW})
+
+    print(f"figures from codes trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V at {corner}, held")
+    figures = [("q_code", q_code), ("f_code", f_code), ("f_bracketed", f_bracketed),
+               ("trim_bw_mhz", trim_sbw / 1e6)]
+    for name in points:
+        figures += point_figures(name, points[name])
+    figures += list(window.items())
+    for name, value in figures:
+        print(f"{name} = {value:.6g}")
+    if f_bracketed != 1:
+        say("note: the frequency search did not bracket 900 MHz, so the codes are at the end of the bank")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (DriftError, FitError, OSError, KeyError, ValueError) as error:
+        print(f"drift: FAILED: {error}", flush=True)
+        sys.exit(1)

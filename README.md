@@ -188,6 +188,34 @@ The core (input pair, shifters, negative-gm array and capacitor bank) is drawn b
 
 Magic extracts every finger as its own device. The merge joins fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters, keeps every extracted capacitor, and is tested by `tests/test_merge_fingers.py`. It makes the transient benches about ten times faster, and sign-off checks that the merged netlist still matches the schematic.
 
+## Drift
+
+A receiver trims once and then holds its codes while temperature and supply drift, so the codes found at 27 C and 1.8 V must hold every ac row from 7 to 47 C at 1.8 V and from 1.71 to 1.89 V at 27 C. The `drift` bench (`benches/drift.py`) trims at 27 C and 1.8 V with the corner's own process and passives, then holds those codes at the four edges of that window, at the trim point and at the corner's own temperature and supply, with the code pins driven at the held supply. Every point is a deck of its own, made from the corner's header with its temperature and supply replaced. The response and the search for the first growing Q code are the `ac` bench's own (`benches/response.ctl` and `benches/margin.ctl`), so the two benches cannot drift apart.
+
+| Figure | Meaning |
+|---|---|
+| `bw_POINT_mhz` | held -3 dB bandwidth, negative where the held code grows |
+| `flatness_POINT_db` | gain at 890 and 910 MHz against 900 MHz |
+| `gain_POINT_db` | gain at 900 MHz |
+| `centre_POINT_mhz`, `centre_error_POINT_mhz` | peak of the held response and its distance from 900 MHz |
+| `q_unstable_POINT` | first growing Q code at that point, 64 where none up to 63 grows |
+| `q_margin_POINT_codes` | first growing code less the held code, zero or less where the held code grows |
+| `window_bw_mhz` | widest held bandwidth of the four edges, or the most negative where any edge grows |
+| `window_flatness_db`, `window_gain_db`, `window_centre_error_mhz`, `window_q_margin_codes` | worst of the four edges in the direction that each row judges |
+
+POINT is `cold` (7 C), `hot` (47 C), `low` (1.71 V), `high` (1.89 V), `trim` (27 C and 1.8 V) or `corner`. The rows below judge the window figures at every corner. The trim and corner points gate nothing.
+
+| Row | Figure | Limit |
+|---|---|---|
+| window_bandwidth | drift.window_bw_mhz | at most 36 MHz |
+| window_flatness | drift.window_flatness_db | at most 3 dB |
+| window_gain | drift.window_gain_db | at least 10 dB |
+| window_centre_error | drift.window_centre_error_mhz | at most 8 MHz |
+| window_q_margin | drift.window_q_margin_codes | at least 1 |
+| q_threshold | ac.q_unstable | at most 61, so that calibration can count two codes above the threshold |
+
+`make drift` runs the bench at all five corners into `build/drift`. A bandwidth is signed by the same phase test that the margin search uses, because an AC analysis shows a growing resonance with the same magnitude as a decaying one.
+
 ## Crossings
 
 `make -k crossings` runs the `ac`, `headroom` and `shifter` benches at the crossings of process, supply, temperature and passives that the five corners leave out, and the `kick` bench at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold. The runs gate nothing, and their results, on the schematic before the core was drawn and on the extracted core, are in `doc/crossings.md`.
@@ -218,7 +246,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `layout/` | the Magic scripts that draw the core, one for each block and one that assembles them, and the picture script |
 | `rtl/` | the code register in SystemVerilog and its description |
 | `flow/` | the finger merge for the extracted core, the configuration that `make extract` uses, and the code register's OpenROAD flow and report parser |
-| `benches/` | ngspice testbenches, the shared fixture, the trim search, the model bench, the crossing corners and the code register's Icarus testbenches |
+| `benches/` | ngspice testbenches, the shared fixture, the trim search, the shared response measurement and margin search, the drift bench, the model bench, the crossing corners and the code register's Icarus testbenches |
 | `model/` | the Verilog-A model, its fits, its decks and the records made with it |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the Python tests of the scripts, the model and its fits, and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
@@ -226,4 +254,4 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Trim
 
-Every bench finds its own codes. The frequency code is found first at Q code 32, by bisection on the AC peak, and the nearer of the two final codes is kept. The Q code is then found by bisection on the signed bandwidth, the -3 dB bandwidth made negative where the phase rises through the peak, so that an oscillating code is never taken for a narrow one. The trimmed Q code is the highest code whose signed bandwidth is at least 30 MHz. Both searches run once more at the found codes.
+Every bench finds its own codes. The frequency code is found first at Q code 32, by bisection on the AC peak, and the nearer of the two final codes is kept. The Q code is then found by bisection on the signed bandwidth, the -3 dB bandwidth made negative where the phase rises through the peak, so that an oscillating code is never taken for a narrow one. The Q search brackets the code at which the signed bandwidth crosses a target of 32.4 MHz and keeps whichever of the two codes lies nearer the target, except that a code narrower than 28.3 MHz, where flatness reaches 3 dB, is never taken. The target is the middle of the band between 28.3 MHz and the 36 MHz row, raised by the 0.2 to 0.3 MHz by which the extremes of the hold window sit below the trimmed bandwidth in the `drift` runs, because a held trim widens about as much at 47 C as it narrows at 7 C. Both searches run once more at the found codes. A Q search that stops at code 63 says so in its log, and the rows judge the code it stopped at.

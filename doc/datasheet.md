@@ -62,7 +62,7 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 
 1. Set the Q code to 32.
 2. Find the frequency code by bisection on the peak of the response, and keep whichever of the last two codes peaks nearer 900 MHz.
-3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and keep the highest code whose bandwidth is at least 30 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
+3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and of the two codes about 32.4 MHz keep the one whose bandwidth lies nearer it, but never one narrower than 28.3 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
 4. Apply both codes.
 
 The array's lagging admittance pulls the centre down by about 0.57 MHz a Q code, from 916.6 MHz at code 0 to 896.0 MHz at code 36, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.3 MHz and the peak gain by about 0.6 dB. These figures are from the `qcode` run at tt and frequency code 8 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
