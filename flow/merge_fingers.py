@@ -64,7 +64,9 @@ def merge(lines):
     """Merge MOSFET fingers that share gate, body, model, length and the drain-source pair
 
     Fingers on different pieces of one net merge too, and the merged device is joined at
-    the piece that most of its fingers reach.
+    the piece that most of its fingers reach. The pieces of its fingers are then tied into
+    that one, so that each finger's own wiring to the net still carries its share of the
+    current instead of all of it running through one finger's contacts.
     """
     lines = join_continuations(lines)
     groups = OrderedDict()
@@ -95,21 +97,51 @@ def merge(lines):
         for name in SUMMED:
             group["sums"][name] += parameters.get(name, 0.0)
 
+    # tie the pieces that each merged device's fingers reached
+    tied = {}
+
+    def find(node):
+        while tied.get(node, node) != node:
+            node = tied[node]
+        return node
+
+    for group in groups.values():
+        for pieces in group["pieces"].values():
+            nodes = [node for node, _ in pieces.most_common()]
+            for node in nodes[1:]:
+                if find(node) != find(nodes[0]):
+                    tied[find(node)] = find(nodes[0])
+
     merged = []
     for kind, item in order:
         if kind == "line":
-            merged.append(item)
+            merged.append(tie_line(item, find))
             continue
         model, length, _, _, _ = item
         group = groups[item]
         sums = group["sums"]
-        drain, gate, source, body = (group["pieces"][role].most_common(1)[0][0]
+        drain, gate, source, body = (find(group["pieces"][role].most_common(1)[0][0])
                                      for role in ("drain", "gate", "source", "body"))
         merged.append(
             f"{group['name']} {drain} {gate} {source} {body} {model}"
             f" l={length:.6g} w={sums['w']:.6g} nf={group['fingers']}"
             f" ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
+    merged = [line for line in merged if line is not None]
     return merged, sum(group["fingers"] for group in groups.values()), len(groups)
+
+
+def tie_line(line, find):
+    """Rename the tied nodes of an element line, and drop a resistor or capacitor that
+    the ties have shorted"""
+    fields = line.split()
+    if not fields or fields[0][0].upper() not in "RCX":
+        return line
+    if fields[0][0].upper() in "RC":
+        ends = [find(node) for node in fields[1:3]]
+        if ends[0] == ends[1]:
+            return None
+        return " ".join([fields[0]] + ends + fields[3:])
+    return " ".join([fields[0]] + [field if "=" in field else find(field) for field in fields[1:]])
 
 
 def main(argv):

@@ -10,7 +10,9 @@ namespace eval bisq_array {
     variable pair_y 3940
     variable rail {780 900}
     variable well {276 2644}
-    variable supply {2985 3565}
+    # The vdd strap stops 1.8 um short of the ls_n strap, so that ls_n sees no more
+    # load than ls_p, and runs on past the inverters to be fed from both ends.
+    variable supply {2985 3265}
     variable track_y0 120
     variable track_pitch 126
 }
@@ -83,6 +85,22 @@ proc bisq_array::strap {net} {
     return [list [expr {$pair_y + $offset}] [expr {$pair_y + $offset + 100}]]
 }
 
+# Give each tank strap a met4 band that also covers the gate strap of its own
+# phase and stops short of the vdd strap. The top cell lands its feeds on these.
+proc bisq_array::band {net} {
+    variable row_x
+    variable row_y
+    variable pitch
+    variable units
+    lassign [strap $net] y1 y2
+    set side [dict get {tank_p 1 tank_n -1} $net]
+    set middle [expr {$row_y + ($y1 + $y2) / 2}]
+    set inner [expr {$middle - $side * 40}]
+    set outer [expr {$middle + $side * 360}]
+    set last [expr {$row_x + $pitch * ($units + 1)}]
+    return [list 580 [expr {min($inner, $outer)}] [expr {$last + 320}] [expr {max($inner, $outer)}]]
+}
+
 proc bisq_array::track {index} {
     variable track_y0
     variable track_pitch
@@ -122,8 +140,9 @@ proc bisq_array::unit {} {
     stack -110 [expr {$pair_y - 264}]
     stack 110 [expr {$pair_y + 264}]
 
-    # Join the pair source, the well tap and the tail drain
-    rect m2 -28 2350 28 [expr {$pair_y - 140}]
+    # Join the pair source, the well tap and the tail drain. The column runs on over
+    # the ls_p strap, so that it crosses both gate straps alike.
+    rect m2 -28 2350 28 [expr {$pair_y + 334}]
     via1 0 [expr {$pair_y - 176}]
     via1 0 [expr {$pair_y - 347}]
     via1 0 2480
@@ -287,7 +306,16 @@ proc bisq_array::top {} {
         lassign [strap $net] y1 y2
         rect m3 580 [expr {$row_y + $y1}] [expr {$last + 320}] [expr {$row_y + $y2}]
     }
-    rect m3 120 [expr {$row_y + [lindex $supply 0]}] [expr {$last + 320}] [expr {$row_y + [lindex $supply 1]}]
+    rect m3 120 [expr {$row_y + [lindex $supply 0]}] [expr {$east + 30}] [expr {$row_y + [lindex $supply 1]}]
+
+    # Double the tank straps on met4, tied down along their whole length
+    foreach net {tank_p tank_n} {
+        lassign [band $net] x1 y1 x2 y2
+        lassign [strap $net] low high
+        set middle [expr {$row_y + ($low + $high) / 2}]
+        rect m4 $x1 $y1 $x2 $y2
+        rect via3 [expr {$x1 + 20}] [expr {$middle - 32}] [expr {$x2 - 20}] [expr {$middle + 32}]
+    }
 
     # Draw the vdd well and its rail
     set x1 [expr {$row_x - 420}]
@@ -312,17 +340,12 @@ proc bisq_array::top {} {
     rect m3 120 0 520 [expr {$row_y + [lindex $supply 1]}]
     dict set pins vdd [list metal3 120 0 520 200]
 
-    # Drop the other west pins on met2, with tank_p and tank_n running on to the north edge
-    set top [expr {$north + 130}]
+    # Drop the other west pins on met2. The gate lines sit between the tank lines, each
+    # beside the tank line of its own phase, and every stub stops at its own strap.
     set stubs {}
-    foreach net {tank_p tank_n ls_p ls_n} {
+    foreach net {tank_p ls_p ls_n tank_n} {
         lassign [strap $net] y1 y2
-        set y [expr {$row_y + ($y1 + $y2) / 2}]
-        if {$net in {tank_p tank_n}} {
-            lappend stubs $net $top $y via2
-        } else {
-            lappend stubs $net [expr {$row_y + $y2}] $y via2
-        }
+        lappend stubs $net [expr {$row_y + $y2}] [expr {$row_y + ($y1 + $y2) / 2}] via2
     }
     set y [expr {$row_y + [track 0]}]
     lappend stubs vbq [expr {$y + 33}] $y via2 vss [expr {$south + 30}] $south via1

@@ -127,7 +127,6 @@ proc capbank::draw {fixed unit} {
     set row_top [expr {$row0 + 4 * $pitch_y}]
     set res_y [expr {$row_top - 24.0}]
     set fixed_x [expr {$channel + $unit_half + $pitch_x}]
-    set tank_x [expr {$fixed_x + $fixed_half - 0.2 - $fixed / 2.0}]
 
     # Bit of each unit by row and column, column 0 outermost. Every bit is
     # centred on the middle unit of its half.
@@ -156,42 +155,72 @@ proc capbank::draw {fixed unit} {
     capbank::device c2 sky130_fd_pr__cap_mim_m3_1 [expr {$axis + $fixed_x}] $fixed_y h w $fixed l $fixed
 
     # Join the tank top plates on metal4 with a strip down each column, a
-    # strap under the array, a drop onto the fixed MIM and one to the pin
+    # strap under the array and a drop onto the fixed MIM
     set strap_top [expr {$row0 - $unit / 2.0 - 0.6}]
     set strap_bottom [expr {$strap_top - 2.5}]
+    set strip_top [expr {$row_top + $unit / 2.0 - 0.5}]
     foreach side {-1 1} {
         for {set col 0} {$col < 3} {incr col} {
             set x [expr {$axis + $side * ($channel + $unit_half + (2 - $col) * $pitch_x)}]
             set inner [expr {$x - $side * 2.0}]
             set outer [expr {$x + $side * 3.5}]
-            capbank::rect m4 [expr {min($inner, $outer)}] $strap_bottom [expr {max($inner, $outer)}] \
-                [expr {$row_top + $unit / 2.0 - 0.5}]
+            capbank::rect m4 [expr {min($inner, $outer)}] $strap_bottom [expr {max($inner, $outer)}] $strip_top
         }
         set near [expr {$axis + $side * ($channel + $unit_half - 2.0)}]
         set far [expr {$axis + $side * ($channel + $unit_half + 2 * $pitch_x + 3.5)}]
         capbank::rect m4 [expr {min($near, $far)}] $strap_bottom [expr {max($near, $far)}] $strap_top
         set x [expr {$axis + $side * $fixed_x}]
         capbank::rect m4 [expr {$x - 5.0}] [expr {$fixed_y - $fixed / 2.0 + 1.0}] [expr {$x + 5.0}] $strap_top
-        set x [expr {$axis + $side * $tank_x}]
-        capbank::rect m4 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $fixed_y
     }
 
-    # Cross each fixed MIM bottom plate over to the other tank net on metal3,
-    # under the other net's drop, so both crossings match
-    set west_edge [expr {$axis - $fixed_x - $fixed_half}]
-    set east_edge [expr {$axis + $fixed_x + $fixed_half}]
-    capbank::rect m3 $west_edge 3.0 [expr {$west_edge + 2.0}] $fixed_bottom
-    capbank::rect m3 $west_edge 3.0 [expr {$axis + $tank_x + 1.0}] 5.0
-    capbank::via via3 [expr {$axis + $tank_x - 0.8}] 3.2 [expr {$axis + $tank_x + 0.8}] 4.8
-    capbank::rect m3 [expr {$east_edge - 2.0}] 5.6 $east_edge $fixed_bottom
-    capbank::rect m3 [expr {$axis - $tank_x - 1.0}] 5.6 $east_edge 7.6
-    capbank::via via3 [expr {$axis - $tank_x - 0.8}] 5.8 [expr {$axis - $tank_x + 0.8}] 7.4
-
-    # Tank pins
+    # Cover each half with a metal5 plate, where the coil's port lands, and tie it
+    # down to every column, the strap and the fixed MIM through via4 arrays
+    set plate_gap 0.8
+    set via_margin 0.12
     foreach side {-1 1} name {tank_p tank_n} {
-        set x [expr {$axis + $side * $tank_x}]
-        capbank::via via3 [expr {$x - 0.8}] 0.2 [expr {$x + 0.8}] 1.8
-        capbank::pin $name m3 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 2.0
+        set near [expr {$axis + $side * ($channel + $unit_half - 2.0)}]
+        set far [expr {$axis + $side * ($channel + $unit_half + 2 * $pitch_x + 3.5)}]
+        set outside [expr {$axis + $side * ($fixed_x + $fixed_half)}]
+        set middle [expr {$axis + $side * $plate_gap}]
+        capbank::rect m5 [expr {min($near, $far)}] $strap_bottom [expr {max($near, $far)}] $strip_top
+        capbank::rect m5 [expr {min($outside, $middle)}] 0 [expr {max($outside, $middle)}] $strap_bottom
+        capbank::pin $name m5 [expr {min($outside, $middle)}] 0 [expr {max($outside, $middle)}] 2.0
+
+        # Tie the strap and the column strips up in every gap between rows
+        capbank::rect via4 [expr {min($near, $far) + 0.2}] [expr {$strap_bottom + 0.2}] \
+            [expr {max($near, $far) - 0.2}] [expr {$strap_top - 0.2}]
+        for {set col 0} {$col < 3} {incr col} {
+            set x [expr {$axis + $side * ($channel + $unit_half + (2 - $col) * $pitch_x)}]
+            set inner [expr {$x - $side * 1.8}]
+            set outer [expr {$x + $side * 3.3}]
+            for {set row 0} {$row < 4} {incr row} {
+                set y [expr {$row0 + ($row + 0.5) * $pitch_y}]
+                capbank::rect via4 [expr {min($inner, $outer)}] [expr {$y - 0.6}] \
+                    [expr {max($inner, $outer)}] [expr {$y + 0.6}]
+            }
+        }
+
+        # Tie the fixed MIM's top plate up on both sides of it
+        set x [expr {$axis + $side * $fixed_x}]
+        set low [expr {$fixed_y - $fixed_high}]
+        set outer [expr {$x + $side * 7.6}]
+        set inner [expr {$x - $side * 6.1}]
+        capbank::rect m4 [expr {min($outer, $inner)}] [expr {$low - 2.2}] [expr {max($outer, $inner)}] [expr {$low + 0.6}]
+        capbank::rect via4 [expr {min($outer, $inner) + 0.2}] [expr {$low - 2.0}] [expr {max($outer, $inner) - 0.2}] [expr {$low - 0.6}]
+    }
+
+    # Take each fixed MIM's bottom plate across the axis to the other tank net on a
+    # metal4 tab, one tab in each half of the MIMs' height, so the two tabs match
+    foreach side {-1 1} {
+        set edge [expr {$axis + $side * ($fixed_x - $fixed_half + 0.55)}]
+        set end [expr {$axis - $side * 5.5}]
+        set landing [expr {$axis - $side * ($plate_gap + $via_margin)}]
+        set reach [expr {$axis - $side * 5.3}]
+        set y1 [expr {$fixed_y - $side * 0.25}]
+        set y2 [expr {$fixed_y - $side * ($fixed / 2.0 + 0.14)}]
+        capbank::rect m4 [expr {min($edge, $end)}] [expr {min($y1, $y2)}] [expr {max($edge, $end)}] [expr {max($y1, $y2)}]
+        capbank::rect via4 [expr {min($landing, $reach)}] [expr {min($y1, $y2) + 0.2}] \
+            [expr {max($landing, $reach)}] [expr {max($y1, $y2) - 0.2}]
     }
 
     # Tap the bottom plates onto metal2 straps under each row

@@ -8,13 +8,22 @@ foreach block {bisq_input bisq_shifter bisq_array bisq_capbank} {
 namespace eval bisq_core {
     # The array runs the core's width. The shifters sit under its west end, where the
     # array takes its gate lines, so that those lines stay short, and the input pair
-    # sits beside them. The bank is placed above the array.
+    # sits beside them. The bank is placed above the array with its axis over the
+    # array's middle unit, so that each tank half feeds its band alike.
     variable front_y 10
     variable shifter_x 14
     variable gap 10
     variable array_x 10
-    variable bank_x 79
+    variable bank_x 65.5
     variable pitch 2.0
+
+    # Tank feed fingers, as offsets from the array's middle unit in um
+    variable finger_offsets {5 24 43 62 81 100}
+    variable finger_width 5.0
+
+    # Coil ports on metal5, this far above the bank's south edge, between the fixed
+    # MIMs and the strap under the unit array
+    variable port_rise 22.0
 
     # Supply trunks in um, outside every block
     variable vss_trunk {2 5}
@@ -25,7 +34,7 @@ namespace eval bisq_core {
         bisq_input {in_p in_n vgi}
         bisq_shifter {ls_p ls_n vss}
         bisq_array {vdd}
-        bisq_capbank {tank_p tank_n f0 f1 f2 f3}
+        bisq_capbank {f0 f1 f2 f3}
     }
 }
 
@@ -75,6 +84,15 @@ proc bisq_core::reach {x1 x2 y_edge y_bus} {
     }
     via2 $x1 $x2 $y_via
     drop $x1 $x2 $y_via $y_bus 0.4
+}
+
+# Metal4 tank band of the array in core coordinates
+proc bisq_core::band {net} {
+    variable origin
+    lassign [dict get $origin bisq_array] x0 y0
+    lassign [bisq_array::band $net] x1 y1 x2 y2
+    return [list [expr {$x0 + $x1 / 200.0}] [expr {$y0 + $y1 / 200.0}] \
+        [expr {$x0 + $x2 / 200.0}] [expr {$y0 + $y2 / 200.0}]]
 }
 
 proc bisq_core::pin {name layer x1 y1 x2 y2} {
@@ -132,6 +150,9 @@ proc bisq_core::draw {} {
     variable array_x
     variable bank_x
     variable pitch
+    variable port_rise
+    variable finger_offsets
+    variable finger_width
     variable vss_trunk
     variable vdd_trunk
     variable blocks
@@ -181,24 +202,25 @@ proc bisq_core::draw {} {
         connect $cell vbp $vbp_y
     }
 
-    # Middle channel: tank lines, then vss, then the shifter outputs and vdd under the array.
-    # vss keeps the gate lines off the tank lines, and each pair runs over one span.
+    # Middle channel: the tracks are mirrored about its axis, each gate line beside the
+    # tank line of its own phase, so ls_p and ls_n carry the same load. vss runs as far
+    # east as vdd, so that both tank lines see the same neighbours.
     puts "bisq_core: middle channel"
-    set tank_p_y [expr {$front_top + 2.2}]
-    set tank_n_y [expr {$tank_p_y + $pitch}]
-    set vss_y [expr {$tank_p_y + 2 * $pitch}]
-    set ls_p_y [expr {$tank_p_y + 3 * $pitch}]
-    set ls_n_y [expr {$tank_p_y + 4 * $pitch}]
-    set vdd_y [expr {$tank_p_y + 5 * $pitch}]
+    set vss_y [expr {$front_top + 2.2}]
+    set tank_p_y [expr {$vss_y + $pitch}]
+    set ls_p_y [expr {$vss_y + 2 * $pitch}]
+    set ls_n_y [expr {$vss_y + 3 * $pitch}]
+    set tank_n_y [expr {$vss_y + 4 * $pitch}]
+    set vdd_y [expr {$vss_y + 5 * $pitch}]
     set tank_x1 [lindex [at bisq_array tank_p] 0]
     set tank_x2 [lindex [at bisq_input tank_n] 2]
-    set ls_x1 [lindex [at bisq_array ls_p] 0]
+    set ls_x1 $tank_x1
     set ls_x2 [lindex [at bisq_shifter ls_n] 2]
     bus $tank_x1 $tank_x2 $tank_p_y
     bus $tank_x1 $tank_x2 $tank_n_y
     bus $ls_x1 $ls_x2 $ls_p_y
     bus $ls_x1 $ls_x2 $ls_n_y
-    bus [lindex $vss_trunk 0] [lindex [at bisq_array vss] 2] $vss_y
+    bus [lindex $vss_trunk 0] [expr {[lindex $vdd_trunk 0] - 1.0}] $vss_y
     bus [lindex [at bisq_array vdd] 0] [lindex $vdd_trunk 1] $vdd_y
     foreach cell {bisq_array bisq_shifter bisq_input} {
         connect $cell tank_p $tank_p_y
@@ -211,26 +233,50 @@ proc bisq_core::draw {} {
     connect bisq_array vss $vss_y
     connect bisq_array vdd $vdd_y
 
-    # Top channel: tank lines and supplies between the array and the bank.
-    # The array's tank straps reach its north edge above its south pins.
+    # Top channel: the bank's supplies
     puts "bisq_core: top channel"
     set array_top [expr {$array_y + $array_h}]
-    set tank_p_top [expr {$array_top + 1.5}]
-    set tank_n_top [expr {$tank_p_top + $pitch}]
-    set vss_top [expr {$tank_p_top + 2 * $pitch}]
-    set vdd_top [expr {$tank_p_top + 3 * $pitch}]
-    set bank_east [lindex [at bisq_capbank tank_n] 2]
-    bus $tank_x1 $bank_east $tank_p_top
-    bus $tank_x1 $bank_east $tank_n_top
+    set vss_top [expr {$array_top + 1.5 + 2 * $pitch}]
+    set vdd_top [expr {$vss_top + $pitch}]
     bus [lindex $vss_trunk 0] [lindex [at bisq_capbank vss] 2] $vss_top
     bus [lindex [at bisq_capbank vdd] 0] [lindex $vdd_trunk 1] $vdd_top
-    foreach name {tank_p tank_n} y_bus [list $tank_p_top $tank_n_top] {
-        lassign [at bisq_array $name] x1 - x2
-        drop $x1 $x2 $array_top $y_bus
-        connect bisq_capbank $name $y_bus
-    }
     connect bisq_capbank vss $vss_top
     connect bisq_capbank vdd $vdd_top
+
+    # Tank feeds: a metal5 bus from each half of the bank along the top channel, with
+    # fingers down onto the array's band of its own net, mirrored about the array's
+    # middle unit. Every finger crosses both bands, so that each gate strap sees the
+    # other phase as the other strap does. Fingers rather than a sheet, and buses 3 um
+    # clear of the array, keep the tank lines off the gate straps.
+    puts "bisq_core: tank feeds"
+    set via_margin 0.12
+    set middle [expr {$array_x + ($bisq_array::row_x + $bisq_array::pitch * ($bisq_array::units + 1) / 2) / 200.0}]
+    set bus_bottom [expr {$array_top + 3.0}]
+    set bank_pin_top [expr {$bank_y + 2.0}]
+    lassign [at bisq_capbank tank_p] - - half_west -
+    lassign [at bisq_capbank tank_n] half_east - - -
+    set finger_bottom [expr {[lindex [band tank_n] 1] - $via_margin}]
+    foreach net {tank_p tank_n} side {-1 1} {
+        lassign [band $net] band_x1 band_y1 band_x2 band_y2
+        if {$side < 0} {
+            rect metal5 $band_x1 $bus_bottom $half_west $bank_pin_top
+        } else {
+            rect metal5 $half_east $bus_bottom $band_x2 $bank_pin_top
+        }
+        foreach offset $finger_offsets {
+            set x [expr {$middle + $side * $offset}]
+            rect metal5 [expr {$x - $finger_width / 2.0}] $finger_bottom \
+                [expr {$x + $finger_width / 2.0}] $bus_bottom
+            rect via4 [expr {$x - $finger_width / 2.0 + $via_margin}] $band_y1 \
+                [expr {$x + $finger_width / 2.0 - $via_margin}] $band_y2
+        }
+    }
+
+    # Feed the array's vdd strap from the east trunk as well
+    lassign $bisq_array::supply low high
+    set strap_low [expr {$array_y + ($bisq_array::row_y + $low) / 200.0}]
+    set strap_high [expr {$array_y + ($bisq_array::row_y + $high) / 200.0}]
+    rect metal3 [expr {$array_x + $array_w - 1.0}] $strap_low [lindex $vdd_trunk 1] $strap_high
 
     # Supply trunks
     rect metal3 [lindex $vss_trunk 0] [expr {$low_vss_y - 0.4}] [lindex $vss_trunk 1] [expr {$vss_top + 0.4}]
@@ -242,8 +288,12 @@ proc bisq_core::draw {} {
     pin vss metal3 [lindex $vss_trunk 0] [expr {$vss_top - 1.6}] [lindex $vss_trunk 1] [expr {$vss_top + 0.4}]
     port_on in_p bisq_input in_p
     port_on in_n bisq_input in_n
-    pin tank_p metal3 $tank_x1 [expr {$tank_p_y - 0.4}] [expr {$tank_x1 + 1.0}] [expr {$tank_p_y + 0.4}]
-    pin tank_n metal3 $tank_x1 [expr {$tank_n_y - 0.4}] [expr {$tank_x1 + 1.0}] [expr {$tank_n_y + 0.4}]
+    foreach name {tank_p tank_n} {
+        lassign [at bisq_capbank $name] x1 - x2 -
+        set x [expr {($x1 + $x2) / 2.0}]
+        set y [expr {$bank_y + $port_rise}]
+        pin $name metal5 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
+    }
     pin ls_p metal3 [expr {$ls_x2 - 1.0}] [expr {$ls_p_y - 0.4}] $ls_x2 [expr {$ls_p_y + 0.4}]
     pin ls_n metal3 [expr {$ls_x2 - 1.0}] [expr {$ls_n_y - 0.4}] $ls_x2 [expr {$ls_n_y + 0.4}]
     set vbp_x [lindex [at bisq_input vbp] 2]

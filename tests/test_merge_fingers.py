@@ -71,6 +71,30 @@ def test_other_elements_pass_through_in_order():
     assert (fingers, count) == (0, 0)
 
 
+def test_fingers_on_pieces_keep_their_own_wiring():
+    lines = [
+        ".subckt cell t g s b",
+        "Rw0 t t__n1 0.5",
+        "Rw1 t__n1 t__t1 200",
+        "Rw2 t__n1 t__t2 200",
+        "Rw3 t__t1 t__t2 90000",
+        "C0 t__t2 g 1f",
+        "X0 t__t1 g s b sky130_fd_pr__pfet_01v8_lvt ad=1 pd=2 as=3 ps=4 w=2 l=0.35",
+        "X1 t__t2 g s b sky130_fd_pr__pfet_01v8_lvt ad=1 pd=2 as=3 ps=4 w=2 l=0.35",
+        ".ends cell",
+    ]
+    merged, fingers, count = merge_fingers.merge(lines)
+    (device,) = devices(merged)
+    assert (fingers, count) == (2, 1)
+    # both contact resistors now lead to the merged drain, and the one between the
+    # fingers is gone
+    joined = device[1]
+    resistors = [line.split() for line in merged if line.startswith("R")]
+    assert sorted(fields[0] for fields in resistors) == ["Rw0", "Rw1", "Rw2"]
+    assert [fields[2] for fields in resistors[1:]] == [joined, joined]
+    assert "C0 " + joined + " g 1f" in merged
+
+
 def test_continuation_lines_are_joined():
     lines = ["X0 d g s b sky130_fd_pr__nfet_01v8", "+ w=1 l=0.15", "X1 d g s b sky130_fd_pr__nfet_01v8 w=1.5 l=0.15"]
     merged, _, count = merge_fingers.merge(lines)
