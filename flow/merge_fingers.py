@@ -103,23 +103,60 @@ def members(lines):
 
 
 def merge(lines):
-    """Merge grouped fingers into one device each, joined at the pieces most of them reach"""
+    """Merge grouped fingers into one device each, joined at the piece most of them reach
+
+    The pieces that a device's fingers reach are tied into that one, so that each finger's
+    own contacts and wiring to the net still carry their share of the current instead of
+    all of it running through one finger's contacts.
+    """
     order, groups = group_fingers(lines)
+
+    # tie the pieces that each merged device's fingers reached
+    tied = {}
+
+    def find(node):
+        while tied.get(node, node) != node:
+            node = tied[node]
+        return node
+
+    for group in groups.values():
+        for pieces in group["pieces"].values():
+            nodes = [node for node, _ in pieces.most_common()]
+            for node in nodes[1:]:
+                if find(node) != find(nodes[0]):
+                    tied[find(node)] = find(nodes[0])
+
     merged = []
     for kind, item in order:
         if kind == "line":
-            merged.append(item)
+            line = tie_line(item, find)
+            if line is not None:
+                merged.append(line)
             continue
         model, length, _, _, _ = item
         group = groups[item]
         sums = group["sums"]
-        drain, gate, source, body = (group["pieces"][role].most_common(1)[0][0]
+        drain, gate, source, body = (find(group["pieces"][role].most_common(1)[0][0])
                                      for role in ("drain", "gate", "source", "body"))
         merged.append(
             f"{group['name']} {drain} {gate} {source} {body} {model}"
             f" l={length:.6g} w={sums['w']:.6g} nf={len(group['members'])}"
             f" ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
     return merged, sum(len(group["members"]) for group in groups.values()), len(groups)
+
+
+def tie_line(line, find):
+    """Rename the tied nodes of an element line, or drop a resistor or capacitor that the
+    ties have shorted"""
+    fields = line.split()
+    if not fields or fields[0][0].upper() not in "RCX":
+        return line
+    if fields[0][0].upper() in "RC":
+        ends = [find(node) for node in fields[1:3]]
+        if ends[0] == ends[1]:
+            return None
+        return " ".join([fields[0]] + ends + fields[3:])
+    return " ".join([fields[0]] + [field if "=" in field else find(field) for field in fields[1:]])
 
 
 def main(argv):
