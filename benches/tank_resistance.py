@@ -86,11 +86,10 @@ def targets(capacitors, transistors, side):
     return groups
 
 
-def resistances(resistors, port, groups):
-    """Loss-equivalent and worst-point resistance from the port to each group of nodes
+def loss_matrix(resistors, port, merged=()):
+    """Node index and resistance matrix of one net's wiring with the port grounded
 
-    The loss-equivalent figure is the power lost in the wiring over the square of the
-    current, with the current shared over a group's nodes by their weights.
+    Nodes in merged are joined to the port, as if their wiring had no resistance.
     """
     tank = net(port)
     nodes = {port: 0}
@@ -98,17 +97,20 @@ def resistances(resistors, port, groups):
         if net(first) == tank:
             for node in (first, second):
                 nodes.setdefault(node, len(nodes))
+    joined = {index: 0 if node in merged else index for node, index in nodes.items()}
     conductance = np.zeros((len(nodes), len(nodes)))
     for first, second, value in resistors:
         if net(first) != tank:
             continue
-        i, j = nodes[first], nodes[second]
+        i, j = joined[nodes[first]], joined[nodes[second]]
+        if i == j:
+            continue
         conductance[i, i] += 1 / value
         conductance[j, j] += 1 / value
         conductance[i, j] -= 1 / value
         conductance[j, i] -= 1 / value
 
-    # ground the port and keep the nodes that wiring joins to it
+    # keep the nodes that wiring joins to the port
     reached = {0}
     frontier = [0]
     while frontier:
@@ -118,26 +120,52 @@ def resistances(resistors, port, groups):
                 reached.add(column)
                 frontier.append(column)
     kept = sorted(reached - {0})
-    index = {node: position for position, node in enumerate(kept)}
+    position = {node: kept.index(joined[index]) if joined[index] in reached and joined[index] else None
+                for node, index in nodes.items()}
     resistance = np.linalg.inv(conductance[np.ix_(kept, kept)]) if kept else np.zeros((0, 0))
+    return position, resistance
 
-    figures = {}
-    for name, members in groups.items():
-        positions, weights = [], []
-        for node, weight in members:
-            if node == port:
-                continue
-            if node not in nodes or nodes[node] not in index:
-                raise NetlistError(f"{node} ({name}) has no wiring to {port}")
-            positions.append(index[nodes[node]])
-            weights.append(weight)
-        if not positions:
-            figures[name] = (0.0, 0.0)
+
+def group_loss(position, resistance, port, name, members):
+    """Loss-equivalent and worst-point resistance of one group of nodes"""
+    positions, weights = [], []
+    for node, weight in members:
+        if node == port:
             continue
-        current = np.array(weights) / sum(weight for _, weight in members)
-        block = resistance[np.ix_(positions, positions)]
-        figures[name] = (float(current @ block @ current), float(np.max(np.diag(block))))
-    return figures
+        if node not in position:
+            raise NetlistError(f"{node} ({name}) has no wiring to {port}")
+        if position[node] is None:
+            continue
+        positions.append(position[node])
+        weights.append(weight)
+    if not positions:
+        return 0.0, 0.0
+    current = np.array(weights) / sum(weight for _, weight in members)
+    block = resistance[np.ix_(positions, positions)]
+    return float(current @ block @ current), float(np.max(np.diag(block)))
+
+
+def resistances(resistors, port, groups):
+    """Loss-equivalent and worst-point resistance from the port to each group of nodes
+
+    The loss-equivalent figure is the power lost in the wiring over the square of the
+    current, with the current shared over a group's nodes by their weights.
+    """
+    position, resistance = loss_matrix(resistors, port)
+    unreached = [node for members in groups.values() for node, _ in members
+                 if node != port and node in position and position[node] is None]
+    if unreached:
+        raise NetlistError(f"{unreached[0]} has no wiring to {port}")
+    return {name: group_loss(position, resistance, port, name, members) for name, members in groups.items()}
+
+
+def contacts(resistors, port, members):
+    """Loss-equivalent resistance of a group's own terminals, with every other node of the
+    net joined to the port, which leaves the devices' contacts and nothing of the strap"""
+    terminals = {node for node, _ in members}
+    nodes = {node for first, second, _ in resistors for node in (first, second) if net(node) == net(port)}
+    position, resistance = loss_matrix(resistors, port, merged=nodes - terminals)
+    return group_loss(position, resistance, port, "contacts", members)[0]
 
 
 def measure(lines):
@@ -155,6 +183,12 @@ def measure(lines):
             raise NetlistError(f"no bank plates on {port}")
         for name, values in resistances(resistors, port, groups).items():
             results[(name, side)] = values
+
+        # split the array's figure into the strap and the fingers' own contacts
+        contact = contacts(resistors, port, groups["array"])
+        results[("array_contacts", side)] = (contact, contact)
+        total = results[("array", side)][0]
+        results[("array_strap", side)] = (total - contact, total - contact)
     return results
 
 
@@ -170,11 +204,13 @@ def main(argv):
     # each group, then the worst side for the rows
     for (name, side), (loss, worst) in sorted(results.items()):
         print(f"r_{name}_{side}_ohm = {loss:.4f}")
-        print(f"r_{name}_{side}_worst_ohm = {worst:.4f}")
+        if not name.startswith("array_"):
+            print(f"r_{name}_{side}_worst_ohm = {worst:.4f}")
     banks = [loss for (name, _), (loss, _) in results.items() if name.startswith("bank")]
     print(f"r_fixed_ohm = {max(results[('fixed', side)][0] for side in SIDES):.4f}")
     print(f"r_bank_ohm = {max(banks):.4f}")
-    print(f"r_array_ohm = {max(results[('array', side)][0] for side in SIDES):.4f}")
+    print(f"r_array_drains_ohm = {max(results[('array', side)][0] for side in SIDES):.4f}")
+    print(f"r_array_strap_ohm = {max(results[('array_strap', side)][0] for side in SIDES):.4f}")
     return 0
 
 

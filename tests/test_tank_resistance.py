@@ -58,7 +58,16 @@ def test_series_paths_give_their_sum(capsys, tmp_path):
 def test_rows_take_the_worse_side(capsys, tmp_path, fixed_p, fixed_n):
     values = figures(capsys, core(fixed_p, fixed_n), tmp_path)
     assert values["r_fixed_ohm"] == pytest.approx(2.0)
-    assert values["r_array_ohm"] == pytest.approx(4.0)
+    assert values["r_array_drains_ohm"] == pytest.approx(4.0)
+
+
+def test_array_splits_into_strap_and_contacts(capsys, tmp_path):
+    values = figures(capsys, core(), tmp_path)
+    assert values["r_array_contacts_p_ohm"] == pytest.approx(0.25)
+    assert values["r_array_strap_p_ohm"] == pytest.approx(0.5)
+    assert values["r_array_contacts_n_ohm"] == pytest.approx(4.0)
+    assert values["r_array_strap_n_ohm"] == pytest.approx(0.0, abs=1e-9)
+    assert values["r_array_strap_ohm"] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("near, far, loss", [(30, 10, 0.75 ** 2 * 1 + 0.25 ** 2 * 3),
