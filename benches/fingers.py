@@ -23,6 +23,9 @@ SUPPLY = re.compile(r"^i\(vdd\)\s*=\s*(\S+)", re.MULTILINE)
 # devices under a microamp are switches and dummies, whose error means nothing
 FLOOR = 1e-6
 
+# every code bit set, so that every unit cell and bank switch conducts
+Q_CODE = 63
+
 
 def say(text):
     print(f"fingers: {text}", flush=True)
@@ -48,10 +51,10 @@ def transistors(core):
     return found
 
 
-def deck(env, cells, devices, vdd):
+def deck(env, cells, devices, vdd, q_code):
     saves = " ".join(f"@m.xdut.xcore.{name}.m{model}[id]" for name, model in sorted(devices.items()))
-    codes = "".join(f"alter v{pin} dc = {vdd}\n" for pin in
-                    ("q0", "q1", "q2", "q3", "q4", "q5", "f0", "f1", "f2", "f3"))
+    codes = "".join(f"alter vq{bit} dc = {((q_code >> bit) & 1) * vdd}\n" for bit in range(6))
+    codes += "".join(f"alter vf{bit} dc = {vdd}\n" for bit in range(4))
     return (f"* BISQ finger merge at {env['SIGNOFF_CORNER']}\n"
             f".include {env['SIGNOFF_HEADER']}\n"
             f".include {cells}\n"
@@ -61,7 +64,6 @@ def deck(env, cells, devices, vdd):
             f".include {ROOT}/benches/bisq_fixture.spice\n"
             "vin src 0 0\nvcm src_cm 0 0\n"
             ".control\nset num_threads=1\n"
-            "* every code bit set, so that every unit cell and bank switch conducts\n"
             + codes + "op\n"
             f"print {saves}\nprint i(vdd)\n.endc\n.end\n")
 
@@ -119,12 +121,12 @@ def main():
     unmerged_cells = folder / "cells_unmerged.spice"
     unmerged_cells.write_text(cells[:merged_core.start()] + unmerged_core.group(0) + cells[merged_core.end():])
     vdd = float(env["SIGNOFF_VDD"])
+    unmerged_devices = transistors(unmerged_core.group(0))
     say("operating point with merged fingers")
-    text = run_ngspice(deck(env, env["SIGNOFF_NETLIST"], merged_devices, vdd), folder, "merged")
+    text = run_ngspice(deck(env, env["SIGNOFF_NETLIST"], merged_devices, vdd, Q_CODE), folder, "merged")
     merged, merged_supply = currents(text, merged_devices, "merged")
     say("operating point with drawn fingers")
-    unmerged_devices = transistors(unmerged_core.group(0))
-    text = run_ngspice(deck(env, unmerged_cells, unmerged_devices, vdd), folder, "unmerged")
+    text = run_ngspice(deck(env, unmerged_cells, unmerged_devices, vdd, Q_CODE), folder, "unmerged")
     unmerged, unmerged_supply = currents(text, unmerged_devices, "unmerged")
 
     worst, worst_name, compared = compare(merged, unmerged, groups)

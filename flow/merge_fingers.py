@@ -78,11 +78,14 @@ def group_fingers(lines):
         key = (model, round(parameters["l"], 9), net(gate), net(body),
                tuple(sorted((net(drain), net(source)))))
         if key not in groups:
-            groups[key] = {"name": fields[0], "drain_net": net(drain), "members": [],
+            groups[key] = {"name": fields[0], "drain_net": net(drain), "members": [], "width": parameters["w"],
                            "sums": dict.fromkeys(SUMMED, 0.0),
                            "pieces": {role: Counter() for role in ("drain", "gate", "source", "body")}}
             order.append(("device", key))
         group = groups[key]
+        if abs(parameters["w"] - group["width"]) > 1e-9 * max(1.0, group["width"]):
+            raise NetlistError(f"{fields[0]} is {parameters['w']:g} wide where {group['name']}'s fingers "
+                               f"are {group['width']:g}")
         group["members"].append(fields[0])
         if net(drain) != group["drain_net"]:
             drain, source = source, drain
@@ -104,6 +107,10 @@ def members(lines):
 
 def merge(lines):
     """Merge grouped fingers into one device each, joined at the piece most of them reach
+
+    A merged device is m copies of one finger, with mult for its mismatch area. The kit's
+    corner shifts of threshold scale with an instance's own width, so a device drawn as
+    W and nf carried 1 % more current at ss than its fingers.
 
     The pieces that a device's fingers reach are tied into that one, so that each finger's
     own contacts and wiring to the net still carry their share of the current instead of
@@ -138,10 +145,12 @@ def merge(lines):
         sums = group["sums"]
         drain, gate, source, body = (find(group["pieces"][role].most_common(1)[0][0])
                                      for role in ("drain", "gate", "source", "body"))
+        copies = len(group["members"])
         merged.append(
             f"{group['name']} {drain} {gate} {source} {body} {model}"
-            f" l={length:.6g} w={sums['w']:.6g} nf={len(group['members'])}"
-            f" ad={sums['ad']:.6g} as={sums['as']:.6g} pd={sums['pd']:.6g} ps={sums['ps']:.6g}")
+            f" l={length:.6g} w={group['width']:.6g} nf=1 mult={copies} m={copies}"
+            f" ad={sums['ad'] / copies:.6g} as={sums['as'] / copies:.6g}"
+            f" pd={sums['pd'] / copies:.6g} ps={sums['ps'] / copies:.6g}")
     return merged, sum(len(group["members"]) for group in groups.values()), len(groups)
 
 

@@ -28,20 +28,29 @@ def test_two_fingers_with_swapped_ends_become_one_device():
     lines = [
         ".subckt cell d g s b",
         "X0 d g s b sky130_fd_pr__pfet_01v8_lvt ad=1 pd=2 as=3 ps=4 w=2 l=0.35",
-        "X1 s g d b sky130_fd_pr__pfet_01v8_lvt ad=5 pd=6 as=7 ps=8 w=3 l=0.35",
+        "X1 s g d b sky130_fd_pr__pfet_01v8_lvt ad=5 pd=6 as=7 ps=8 w=2 l=0.35",
         ".ends cell",
     ]
     merged, fingers, count = merge_fingers.merge(lines)
     (device,) = devices(merged)
     assert (fingers, count) == (2, 1)
     assert device[1:5] == ["d", "g", "s", "b"]
-    assert parameter(device, "w") == pytest.approx(5.0)
-    assert parameter(device, "nf") == 2
-    # the second finger's source area is the first one's drain side
-    assert parameter(device, "ad") == pytest.approx(1 + 7)
-    assert parameter(device, "as") == pytest.approx(3 + 5)
-    assert parameter(device, "pd") == pytest.approx(2 + 8)
-    assert parameter(device, "ps") == pytest.approx(4 + 6)
+    # two copies of one finger, with the mismatch area of both
+    assert parameter(device, "w") == pytest.approx(2.0)
+    assert parameter(device, "nf") == 1
+    assert parameter(device, "m") == 2
+    assert parameter(device, "mult") == 2
+    # the second finger's source area is the first one's drain side, shared over the copies
+    assert parameter(device, "ad") == pytest.approx((1 + 7) / 2)
+    assert parameter(device, "as") == pytest.approx((3 + 5) / 2)
+    assert parameter(device, "pd") == pytest.approx((2 + 8) / 2)
+    assert parameter(device, "ps") == pytest.approx((4 + 6) / 2)
+
+
+def test_fingers_of_unequal_width_fail():
+    lines = ["X0 d g s b sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35", "X1 d g s b sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35"]
+    with pytest.raises(merge_fingers.NetlistError, match="wide"):
+        merge_fingers.merge(lines)
 
 
 @pytest.mark.parametrize("second", [
@@ -96,10 +105,11 @@ def test_fingers_on_pieces_keep_their_own_wiring():
 
 
 def test_continuation_lines_are_joined():
-    lines = ["X0 d g s b sky130_fd_pr__nfet_01v8", "+ w=1 l=0.15", "X1 d g s b sky130_fd_pr__nfet_01v8 w=1.5 l=0.15"]
+    lines = ["X0 d g s b sky130_fd_pr__nfet_01v8", "+ w=1 l=0.15", "X1 d g s b sky130_fd_pr__nfet_01v8 w=1 l=0.15"]
     merged, _, count = merge_fingers.merge(lines)
     assert count == 1
-    assert parameter(devices(merged)[0], "w") == pytest.approx(2.5)
+    assert parameter(devices(merged)[0], "w") == pytest.approx(1.0)
+    assert parameter(devices(merged)[0], "m") == 2
 
 
 def test_suffixes_scale():
