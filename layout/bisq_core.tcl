@@ -272,6 +272,36 @@ proc bisq_core::draw {} {
         }
     }
 
+    # Shifter tank feeds: a metal4 column from each shifter's tank column up to the
+    # band of its own net, because the channel bus and its single vias put about
+    # 13 ohm in series with the follower gates. The tank_p column stops under the
+    # tank_n band and meets the tank_p finger above it, which is extended down.
+    puts "bisq_core: shifter tank feeds"
+    set column_width 2.0
+    set tank_n_low [lindex [band tank_n] 1]
+    foreach net {tank_p tank_n} {
+        lassign [at bisq_shifter $net] x1 - x2 pin_top
+        set x [expr {($x1 + $x2) / 2.0}]
+        set low [expr {$pin_top - 2.6}]
+        rect via3 [expr {$x - 0.45}] [expr {$low + 0.2}] [expr {$x + 0.45}] [expr {$pin_top - 0.3}]
+        if {$net eq "tank_n"} {
+            rect metal4 [expr {$x - $column_width / 2.0}] $low [expr {$x + $column_width / 2.0}] \
+                [expr {$tank_n_low + 1.0}]
+            continue
+        }
+        set column_top [expr {$tank_n_low - 0.6}]
+        rect metal4 [expr {$x - $column_width / 2.0}] $low [expr {$x + $column_width / 2.0}] $column_top
+        set finger [expr {$middle - [lindex $finger_offsets 0]}]
+        foreach offset $finger_offsets {
+            if {abs($middle - $offset - $x) < abs($finger - $x)} {
+                set finger [expr {$middle - $offset}]
+            }
+        }
+        rect metal5 [expr {min($x - 1.5, $finger - $finger_width / 2.0)}] [expr {$column_top - 3.6}] \
+            [expr {$finger + $finger_width / 2.0}] $finger_bottom
+        rect via4 [expr {$x - 0.9}] [expr {$column_top - 3.2}] [expr {$x + 0.9}] [expr {$column_top - 0.2}]
+    }
+
     # Feed the array's vdd strap from the east trunk as well
     lassign $bisq_array::supply low high
     set strap_low [expr {$array_y + ($bisq_array::row_y + $low) / 200.0}]

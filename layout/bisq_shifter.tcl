@@ -101,46 +101,67 @@ proc bisq_shifter::strips {centre fingers pitch odd_low even_low height} {
     }
 }
 
+# Draw a follower gate bar on metal1 from its inner edge outward (direction 1 up,
+# -1 down), with a via1 every two fingers onto a metal2 bar
+proc bisq_shifter::gate_bar {edge direction} {
+    set outer [expr {$edge + $direction * 0.495}]
+    mrect metal1 2.985 [expr {min($edge, $outer)}] 25.695 [expr {max($edge, $outer)}]
+    set middle [expr {$edge + $direction * 0.225}]
+    for {set u 3.5} {$u < 25.5} {set u [expr {$u + 1.28}]} {
+        mcut via1 [expr {$u - 0.13}] [expr {$middle - 0.13}] [expr {$u + 0.13}] [expr {$middle + 0.13}]
+    }
+    set bar [expr {$edge + $direction * 0.545}]
+    mrect metal2 2.985 [expr {min($edge, $bar)}] 25.695 [expr {max($edge, $bar)}]
+}
+
 proc bisq_shifter::half {suffix} {
     variable side
     set y1 15.2
     set y3 0.0
 
-    # Place the source follower.
-    # Without bottom gate contacts the generator drops the row by 0.18 um, so
-    # it is placed 0.18 um high to centre the diffusion on y1.
-    device follower_$suffix pfet_01v8_lvt 10.5 [expr {$y1 + 0.18}] 0 \
-        w 10 l 0.35 nf 24 guard 1 botc 0
+    # Place the source follower. Its gates are contacted at both ends, because
+    # contacts at one end left about 47 ohm of poly and bar in series with the
+    # tank pickup, which adds to the shifter's lag.
+    device follower_$suffix pfet_01v8_lvt 14.34 $y1 0 \
+        w 10 l 0.35 nf 36 guard 1
 
     # Run follower and vss tracks
-    mrect metal2 3.16 [expr {$y1 + 0.4}] 20.9 [expr {$y1 + 4.6}]
-    strips 10.5 24 0.64 [expr {$y1 + 0.45}] [expr {$y1 - 4.55}] 4.1
+    mrect metal2 3.16 [expr {$y1 + 0.4}] 27.6 [expr {$y1 + 4.6}]
+    strips 14.34 36 0.64 [expr {$y1 + 0.45}] [expr {$y1 - 4.55}] 4.1
 
     # Tie the well to the follower
-    tap [expr {$side * 18.665}] [expr {$y1 + 0.8}] [expr {$side * 18.835}] [expr {$y1 + 4.2}]
+    tap [expr {$side * 26.345}] [expr {$y1 + 0.8}] [expr {$side * 26.515}] [expr {$y1 + 4.2}]
 
-    # Route the gate to the tank pin
-    set bar [expr {$y1 + 5.205}]
-    mrect metal1 2.985 $bar 18.015 [expr {$bar + 0.23}]
-    mrect metal1 10.3 $bar 10.7 [expr {$bar + 0.495}]
-    mcut via1 10.37 [expr {$bar + 0.095}] 10.63 [expr {$bar + 0.355}]
-    mrect metal2 9.9 [expr {$bar + 0.045}] 11.1 23.5
+    # Strap both gate bars to the tank pin, and run the middle metal3 column up to
+    # the top edge, where the core lands its metal4 feed
+    gate_bar [expr {$y1 + 5.205}] 1
+    gate_bar [expr {$y1 - 5.205}] -1
+    foreach u {4.0 10.5 17.0 24.0} {
+        set top [expr {$u == 10.5 ? 23.5 : $y1 + 5.75}]
+        mrect metal3 [expr {$u - 0.6}] [expr {$y1 - 5.75}] [expr {$u + 0.6}] $top
+        foreach y [list [expr {$y1 - 5.5}] [expr {$y1 + 5.5}]] {
+            mcut via2 [expr {$u - 0.38}] [expr {$y - 0.14}] [expr {$u - 0.1}] [expr {$y + 0.14}]
+            mcut via2 [expr {$u + 0.1}] [expr {$y - 0.14}] [expr {$u + 0.38}] [expr {$y + 0.14}]
+        }
+    }
+    mrect metal2 9.9 [expr {$y1 + 5.25}] 11.1 23.5
 
-    # Place the current source, 0.18 um low for the same reason
+    # Place the current source. Without top gate contacts the generator lifts
+    # the row by 0.18 um, so it is placed 0.18 um low to centre the diffusion on y3.
     device source_$suffix pfet_01v8_lvt 14.45 [expr {$y3 - 0.18}] 0 \
         w 12 l 0.5 nf 30 guard 1 topc 0
 
     # Run follower and vdd tracks
-    mrect metal2 3.09 [expr {$y3 + 0.5}] 25.81 [expr {$y3 + 5.7}]
+    mrect metal2 3.09 [expr {$y3 + 0.5}] 27.6 [expr {$y3 + 5.7}]
     strips 14.45 30 0.79 [expr {$y3 + 0.55}] [expr {$y3 - 5.65}] 5.1
 
     # Tie the well to vdd
     tap [expr {$side * 1.945}] [expr {$y3 - 5.2}] [expr {$side * 2.115}] [expr {$y3 - 1.0}]
 
     # Join the follower node to the MIM
-    mrect metal2 19.7 [expr {$y3 + 0.5}] 20.9 [expr {$y1 + 4.6}]
-    mcut via2 20.16 6.25 20.44 8.75
-    mrect metal3 19.95 6.0 27.6 9.0
+    mrect metal2 26.4 [expr {$y3 + 0.5}] 27.6 [expr {$y1 + 4.6}]
+    mcut via2 26.86 6.25 27.14 8.75
+    mrect metal3 26.4 6.0 27.6 9.0
 
     # Place the MIM, bottom contact inward
     device coupling_$suffix cap_mim_m3_1 42.03 7.5 [expr {$side < 0 ? "0" : "h"}] \
@@ -174,7 +195,7 @@ proc bisq_shifter::draw {} {
     puts "bisq_shifter: shared wiring"
 
     # Run vss down the axis
-    rect metal2 -18.48 10.6 18.48 14.8
+    rect metal2 -26.1 10.6 26.1 14.8
     cut via2 -0.4 11.0 0.4 14.4
     rect metal3 -0.6 -10.5 0.6 14.8
 

@@ -9,6 +9,8 @@ T {source followers, 1.8 mA each
 1.0 mA left the pole at 1.7 GHz at ss_hot on
 the extracted core, which adds about 0.2 pF on
 each follower output and each output line
+360 um rather than 240 um for more gm at the
+same current, against the lag at ss_hot
 well tied to the source} -60 80 0 0 0.2 0.2 {}
 T {30 mirror units of 12/0.5} 140 -300 0 0 0.2 0.2 {}
 T {coupling caps 1.5 pF, six times the
@@ -26,8 +28,8 @@ C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=M1
 L=0.35
-W=240
-nf=24
+W=360
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -44,8 +46,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l3 lab=follower_p}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 lab=follower_p}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=M2
 L=0.35
-W=240
-nf=24
+W=360
+nf=36
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

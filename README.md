@@ -178,7 +178,7 @@ Each planted fault is a patch in `tests/faults/` that the sign-off applies to a 
 
 ![The drawn BISQ core](doc/bisq_core_layout.png)
 
-The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The coil's ports, tank_p and tank_n, are labelled on metal5 over the bank, between the fixed MIMs and the unit array. Each half of the bank is covered by a metal5 plate that is tied to every MIM column and to its fixed MIM through via4 arrays, each fixed MIM's bottom plate crosses to the other half on a metal4 tab, and a metal5 bus from each half runs along the channel above the array and feeds the array's metal4 tank band through six fingers. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 162 um (Magic's bounding box of `build/layout/bisq_core.mag`). The picture is made by `make layout-png` from the same run's GDS.
+The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The coil's ports, tank_p and tank_n, are labelled on metal5 over the bank, between the fixed MIMs and the unit array. Each half of the bank is covered by a metal5 plate that is tied to every MIM column and to its fixed MIM through via4 arrays, each fixed MIM's bottom plate crosses to the other half on a metal4 tab, and a metal5 bus from each half runs along the channel above the array and feeds the array's metal4 tank band through six fingers. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Each follower's gates are contacted at both ends of their 10 um fingers, and its tank pin is fed by a metal4 column straight from the array's band of its own net (the tank_p column meets a tank_p finger over the tank_n band), because the channel bus with its single vias and the poly of gates contacted at one end put about 60 ohm in series with each follower's gate, which added about 2 degrees of shifter lag at 900 MHz. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 162 um (Magic's bounding box of `build/layout/bisq_core.mag`). The picture is made by `make layout-png` from the same run's GDS.
 
 | Command | What it does |
 |---|---|
@@ -186,7 +186,7 @@ The core (input pair, shifters, negative-gm array and capacitor bank) is drawn b
 | `make extract` | extracts it with `signoff extract` and merges the fingers with `flow/merge_fingers.py` |
 | `signoff run signoff/bisq_core.toml` | Magic and KLayout DRC, netgen LVS, the extraction and one row on the core alone, with its two planted faults |
 
-Magic extracts every finger as its own device. The merge joins fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters, keeps every extracted capacitor, and is tested by `tests/test_merge_fingers.py`. Where the fingers of one merged device end on separate pieces of a tank net, the merge ties those pieces together at the merged device, so that each finger's contacts and wiring still carry its own share of the current. It makes the transient benches about ten times faster, and sign-off checks that the merged netlist still matches the schematic.
+Magic extracts every finger as its own device. The merge joins fingers that share gate, body, model, length and both ends into m copies of one finger, with that finger's width, areas and perimeters, because the kit's corner terms scale with an instance's own width. It keeps every extracted capacitor, and is tested by `tests/test_merge_fingers.py`. Where the fingers of one merged device end on separate pieces of a tank net, the merge ties those pieces together at the merged device, so that each finger's contacts and wiring still carry its own share of the current. It makes the transient benches about ten times faster, and sign-off checks that the merged netlist still matches the schematic.
 
 ## Drift
 
