@@ -2,7 +2,7 @@
 
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 comma := ,
-CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_capbank bisq_ctdamp
+CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_tailbias bisq_capbank bisq_ctdamp
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 

@@ -12,10 +12,14 @@ at ss_hot on the extracted core} -60 -300 0 0 0.2 0.2 {}
 T {RC filter on vbp
 20k and 2 pF, corner near 4 MHz} 140 -300 0 0 0.2 0.2 {}
 T {NMOS reference for the sinks
-L 1 so that the 30, 40 and 60 uA sinks match} 400 -300 0 0 0.2 0.2 {}
-T {array tail branch vbq, 1.5 tail units at 60 uA,
-so a unit tail carries 40 uA; at 29 uA the
-extracted core ran out of code at ff_hot
+L 1 so that the 30 and 40 uA replica sinks match} 400 -300 0 0 0.2 0.2 {}
+T {array tail branch vbq, 1.5 tail units at 90 uA
+at 27 C, so a unit tail carries 60 uA; at 40 uA
+ff_hot ran out of code with the coil's
+temperature coefficient
+gate vbt from bisq_tailbias, which sets the
+branch's temperature and supply slopes
+L 2 keeps the sink flat against vbq
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}
 T {cell gate replica: two unit cell devices at
@@ -32,6 +36,7 @@ C {devices/opin.sym} -400 -210 0 0 {name=p4 lab=vgi}
 C {devices/opin.sym} -400 -180 0 0 {name=p5 lab=vgc}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
+C {devices/ipin.sym} -400 -90 0 0 {name=p8 lab=vbt}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
 L=0.5
 W=10
@@ -116,9 +121,9 @@ C {devices/lab_pin.sym} 680 -200 0 0 {name=l19 lab=vbq}
 C {devices/lab_pin.sym} 720 -230 0 0 {name=l20 lab=vdd}
 C {devices/lab_pin.sym} 720 -200 0 0 {name=l21 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=M5
-L=1
-W=10
-nf=1
+L=2
+W=320
+nf=20
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -130,7 +135,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l22 lab=vbq}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l23 lab=vbn}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l23 lab=vbt}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l25 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=C2 W=52 L=52 MF=4 spiceprefix=X model=cap_mim_m3_1}
