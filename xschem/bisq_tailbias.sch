@@ -5,6 +5,8 @@ V {}
 S {}
 E {}
 T {BISQ tail bias} -460 -420 0 0 0.5 0.5 {}
+T {fed from vbp, so it is not self-biased and
+needs no start-up circuit} -460 -360 0 0 0.2 0.2 {}
 T {zero-TC reference
 12/0.5 from vbp gives 60 uA, which puts the
 8/2 diode near its zero-TC point (about 0.88 V)
