@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
 .PHONY: all netlists layout extract layout-png model model-records fault-model pytest signoff test codestep \
-	crossings crossings-corners crossings-coupling drift datasheet-runs datasheet-plots logic flow clean
+	crossings crossings-corners crossings-coupling drift datasheet-runs datasheet-plots hold-window logic flow clean
 
 all: netlists
 
@@ -130,6 +130,11 @@ datasheet-runs: netlists extract
 		--samples 0 -j 2 --out build/datasheet/corners
 	signoff sim $(DATASHEET) qcode compression codestep --corner tt \
 		--samples 0 -j 2 --out build/datasheet/typical
+
+# How far a trim made at 27 C and 1.8 V holds every ac row, at each process, for the datasheet.
+# ss_cold and ff_cold trim and hold exactly as ss_hot and ff_hot do, so they are left out.
+hold-window: netlists extract
+	signoff sim $(DATASHEET) hold --corner tt,ss_hot,ff_hot --samples 0 -j 3 --out build/datasheet/hold
 
 # matplotlib serves these plots alone, so it is installed here and not by CI
 datasheet-plots:

@@ -23,6 +23,12 @@ HELD_FIGURES = ("gain_db", "bw_signed_mhz", "flatness_db", "centre_mhz", "centre
                 "q_unstable", "q_margin_codes")
 SAVES = ".save v(in_p) v(in_n) v(out_p) v(out_n) v(xdut.tank_p) v(xdut.tank_n)\n"
 
+# datasheet sweep, outside the sign-off, and the limits that a held point must meet
+SWEEP_TEMPS = tuple(sorted(set(range(-40, 86, 5)) | {int(TRIM_TEMP)}))
+SWEEP_SUPPLIES = tuple(round(1.62 + 0.03 * step, 2) for step in range(13))
+HOLD_LIMITS = {"bw_signed_mhz": (0.0, 36.0), "flatness_db": (None, 3.0), "gain_db": (10.0, None),
+               "centre_error_mhz": (None, 8.0), "q_margin_codes": (1.0, None)}
+
 
 class DriftError(Exception):
     pass
@@ -98,6 +104,41 @@ def window_worst(points):
     }
 
 
+def failed_rows(figures):
+    """Rows of the ac bench that a held point misses, by figure name"""
+    missed = []
+    for name, (low, high) in HOLD_LIMITS.items():
+        if name not in figures or not math.isfinite(figures[name]):
+            raise DriftError(f"held point lacks {name}")
+        value = figures[name]
+        if (low is not None and value < low) or (high is not None and value > high):
+            missed.append(name)
+    return missed
+
+
+def held_range(points, centre):
+    """Widest run of swept values around the trim value over which every row holds
+
+    points maps each swept value to its figures. Returns the lowest and highest values of
+    the run that holds the trim value, and the rows missed just outside each end (empty
+    where the sweep itself ends).
+    """
+    values = sorted(points)
+    if centre not in points:
+        raise DriftError(f"the sweep does not hold the trim point {centre:g}")
+    if failed_rows(points[centre]):
+        raise DriftError(f"the trim point {centre:g} itself misses {', '.join(failed_rows(points[centre]))}")
+    index = values.index(centre)
+    low = high = index
+    while low > 0 and not failed_rows(points[values[low - 1]]):
+        low -= 1
+    while high < len(values) - 1 and not failed_rows(points[values[high + 1]]):
+        high += 1
+    below = failed_rows(points[values[low - 1]]) if low > 0 else []
+    above = failed_rows(points[values[high + 1]]) if high < len(values) - 1 else []
+    return values[low], values[high], below, above
+
+
 def point_figures(name, figures):
     return [(f"bw_{name}_mhz", figures["bw_signed_mhz"]), (f"flatness_{name}_db", figures["flatness_db"]),
             (f"gain_{name}_db", figures["gain_db"]), (f"centre_{name}_mhz", figures["centre_mhz"]),
@@ -159,6 +200,33 @@ def hold(env, folder, name, temp, vdd, q_code, f_code):
     return read_figures(text, HELD_FIGURES)
 
 
+def tag(value):
+    """A swept value as it can stand in a figure's name (-40 as m40, 1.62 as 1p62)"""
+    return f"{value:g}".replace("-", "m").replace(".", "p")
+
+
+def sweep(env, folder, q_code, f_code):
+    """Hold the codes over temperature at 1.8 V and over supply at 27 C, for the datasheet"""
+    rows = []
+    for label, unit, values, place in (("temp", "c", SWEEP_TEMPS, lambda value: (float(value), TRIM_VDD)),
+                                       ("vdd", "v", SWEEP_SUPPLIES, lambda value: (TRIM_TEMP, value))):
+        points = {}
+        for value in values:
+            temp, vdd = place(value)
+            points[value] = hold(env, folder, f"{label}_{tag(value)}", temp, vdd, q_code, f_code)
+            say(f"swept {label} {value:g}: bandwidth {points[value]['bw_signed_mhz']:.2f} MHz, "
+                f"centre error {points[value]['centre_error_mhz']:g} MHz")
+            for name, figure in (("bw", "bw_signed_mhz"), ("flatness", "flatness_db"), ("gain", "gain_db"),
+                                 ("centre_error", "centre_error_mhz"), ("q_margin", "q_margin_codes")):
+                rows.append((f"sweep_{label}_{tag(value)}_{name}", points[value][figure]))
+        low, high, below, above = held_range(points, int(TRIM_TEMP) if label == "temp" else TRIM_VDD)
+        rows += [(f"hold_{label}_low_{unit}", low), (f"hold_{label}_high_{unit}", high)]
+        say(f"every row holds from {low:g} to {high:g} ({label}); missed beyond: "
+            f"{', '.join(below) or 'end of sweep'} below, {', '.join(above) or 'end of sweep'} above")
+    for name, value in rows:
+        print(f"{name} = {value:.6g}")
+
+
 def main():
     env = environment()
     folder = pathlib.Path(env["SIGNOFF_DIR"])
@@ -188,6 +256,8 @@ def main():
         print(f"{name} = {value:.6g}")
     if f_bracketed != 1:
         say("note: the frequency search did not bracket 900 MHz, so the codes are at the end of the bank")
+    if "--sweep" in sys.argv[1:]:
+        sweep(env, folder, q_code, f_code)
     return 0
 
 

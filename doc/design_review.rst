@@ -149,3 +149,65 @@ that covers it now.
        sized on the extracted core, which trims to codes 4 to 12 over the five corners and
        5 to 12 at the crossings.
      - ``ac`` (``f_reserve_codes`` at least 2) at every corner
+   * - L1
+     - The drawn core ran the bank's current from the coil ports up a 23 um metal2 stub,
+       along 0.8 um metal3 buses and through single via cuts, about 27 ohm a side in series
+       with the tank capacitors. An extraction with resistance gave no -3 dB band at tt
+       (``ac``), where the capacitance-only extraction gave 16.05 dB.
+     - critical
+     - The coil ports sit on metal5 over the bank, metal5 plates tie every MIM column and
+       the fixed pair through via4 arrays, and six metal5 fingers a side feed the array's
+       metal4 tank band. Every bench now simulates an extraction that keeps the resistance
+       of tank_p, tank_n and the bank plates. The loss-equivalent resistance from each port
+       is 0.10 ohm to the fixed pair, at most 0.08 ohm to a bank bit and 0.27 ohm to the
+       array's strap, where the first core gave 26.7 to 29.6, 26.4 to 29.5 and 20.5 ohm.
+     - ``tank_resistance`` (rows ``tank_fixed_resistance``, ``tank_bank_resistance``,
+       ``tank_array_resistance``), and every bench of both configurations
+   * - L2
+     - A device written as W and nf is not modelled as its drawn fingers. In a bare ngspice
+       run a pfet_01v8_lvt of W 64 um and nf 32 carried 7.8 % more current than 32 fingers
+       of 2 um at the test bias, and the input pair's schematic said nf 25 where 50 fingers
+       are drawn.
+     - serious
+     - ``wnflag=1`` in every configuration's spice options. Under the sign-off's own
+       settings (``ngbehavior=hsa``) the option was already in effect, and the same single
+       device test gave equal currents with and without it. The ``fingers`` bench then
+       found what the option cannot fix. The kit's corner shift of threshold scales with an
+       instance's own width, so a merged device written as W and nf carried 1.0 to 1.4 %
+       more current than its fingers at ss. Merged devices are now m copies of one finger,
+       and the input pair's schematic draws 50 fingers of 5 um.
+     - ``fingers`` (row ``finger_merge``, at most 0.5 %) at every corner
+   * - L3
+     - ls_n carried 18.3 fF (10.7 %) more than ls_p, and the opposite-phase couplings were
+       13.0 and 9.0 fF. Most of the difference came from inside the array (the ls_n strap
+       0.3 um from the vdd strap, the tail columns crossing only ls_n), not from the channel.
+     - minor
+     - The middle channel is mirrored (vss, tank_p, ls_p, ls_n, tank_n, vdd), the array's
+       vdd strap is narrowed and moved, and each unit's tail column crosses both gate
+       straps. ls_p and ls_n now carry 199.0 and 197.8 fF (0.6 % apart), with couplings of
+       10.75 and 9.82 fF.
+     - the extracted capacitances, read from ``build/extracted/bisq_core.spice``
+   * - H1
+     - With codes trimmed at 27 C and 1.8 V and then held, the bandwidth at tt ran from
+       17.4 MHz at 7 C to 42.7 MHz at 47 C, because the unit conductance falls as
+       temperature rises at a constant tail current while the coil's loss rises, and the
+       mirrors move the array's current with the supply.
+     - serious
+     - The array's tails are fed by ``bisq_tailbias``, whose current rises about 1.2 % a
+       kelvin near 27 C up to a ceiling and falls with the supply, and the trim aims at the
+       middle of the bandwidth window (32.4 MHz). Held over 7 to 47 C and 1.71 to 1.89 V,
+       the bandwidth stays inside 36 MHz at every corner. The held centre error at ss is
+       not met (see the pending list), because the bank's step there leaves the trim itself
+       8 MHz off.
+     - ``drift`` (rows ``window_bandwidth``, ``window_flatness``, ``window_gain``,
+       ``window_centre_error``, ``window_q_margin``) and ``tailbias`` at every corner
+   * - H2
+     - The coil had no temperature coefficient. With the thick top metal's 3.5e-3 a
+       kelvin, ff_hot trimmed to Q code 60 with no growing code up to 63, so the
+       calibration mode had no threshold to find there.
+     - serious
+     - ``bisq_coil`` carries ``coil_tc`` (Q 8 at 27 C) in every corner run, and the
+       ``ac`` bench prints the coil's series resistance at the corner. The stronger tail
+       bias and the repaired shifters put the first growing code at 56 or below at every
+       corner.
+     - ``ac`` (``coil_r_ohm``, rows ``q_margin`` and ``q_threshold``) at every corner

@@ -174,3 +174,61 @@ def test_held_deck_signs_the_bandwidth_of_a_known_tank(tmp_path, q_code, bandwid
     # the first growing code is 49, where the net conductance turns negative
     assert figures["q_unstable"] == 49
     assert figures["q_margin_codes"] == margin
+
+
+# datasheet sweep
+
+def test_failed_rows_names_each_missed_row():
+    assert drift.failed_rows(point()) == []
+    assert drift.failed_rows(point(bw_signed_mhz=36.5)) == ["bw_signed_mhz"]
+    assert drift.failed_rows(point(bw_signed_mhz=-4.0, q_margin_codes=0.0)) == ["bw_signed_mhz", "q_margin_codes"]
+    assert drift.failed_rows(point(gain_db=9.9, flatness_db=3.2, centre_error_mhz=8.5)) == [
+        "flatness_db", "gain_db", "centre_error_mhz"]
+
+
+def test_failed_rows_fails_on_a_missing_figure():
+    figures = point()
+    del figures["gain_db"]
+    with pytest.raises(drift.DriftError):
+        drift.failed_rows(figures)
+
+
+@pytest.mark.parametrize("cold_miss, hot_miss, expected", [
+    (-10, 60, (-5, 55, ["flatness_db"], ["bw_signed_mhz"])),
+    (10, 35, (15, 30, ["flatness_db"], ["bw_signed_mhz"])),
+])
+def test_held_range_stops_at_the_first_miss_either_side(cold_miss, hot_miss, expected):
+    points = {}
+    for value in range(-40, 86, 5):
+        changes = {}
+        if value <= cold_miss:
+            changes["flatness_db"] = 3.5
+        if value >= hot_miss:
+            changes["bw_signed_mhz"] = 38.0
+        points[value] = point(**changes)
+    assert drift.held_range(points, 25) == expected
+
+
+def test_held_range_reports_the_end_of_the_sweep():
+    points = {value: point() for value in (1.62, 1.71, 1.8, 1.89, 1.98)}
+    assert drift.held_range(points, 1.8) == (1.62, 1.98, [], [])
+
+
+def test_held_range_fails_where_the_trim_point_misses_or_is_absent():
+    points = {value: point() for value in (1.71, 1.8, 1.89)}
+    with pytest.raises(drift.DriftError):
+        drift.held_range(points, 1.74)
+    points[1.8] = point(gain_db=8.0)
+    with pytest.raises(drift.DriftError):
+        drift.held_range(points, 1.8)
+
+
+def test_sweep_holds_the_trim_point():
+    assert int(drift.TRIM_TEMP) in drift.SWEEP_TEMPS
+    assert drift.TRIM_VDD in drift.SWEEP_SUPPLIES
+
+
+def test_tag_keeps_figure_names_plain():
+    assert drift.tag(-40) == "m40"
+    assert drift.tag(1.62) == "1p62"
+    assert drift.tag(85) == "85"

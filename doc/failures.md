@@ -67,3 +67,35 @@ The first run of the stock flow on `bisq_ctrl` gave -4.72 ns of setup slack at t
 ## Model fit misses
 
 Three misses were met while fitting the Verilog-A model, each in a scratch run of the `model` bench at one corner. With the coil's loss folded into a parallel conductance, the model put the peak 2 MHz off and the bandwidth 1.5 MHz narrow, so the coil's series resistance (11.3 ohm, from the coil model) is now its own element. With a constant conductance at each input pin, the model became unstable at ss_hot, where the pins' conductance is negative (-0.07 mS) through the input pair's gate-drain capacitance to the swinging tank, so that capacitance is now fitted and drawn to the opposite tank node. A second white noise source on an unnamed branch between the tank nodes was dropped from .noise in this OpenVAF and ngspice build, so each noise source now has a named branch, and a test compares the model's noise with its closed form.
+
+## No passband with the tank wiring's resistance
+
+The first drawn core was signed off on an extraction that held capacitance only. Extracted with resistance, it had 26.4 to 29.6 ohm a side between the coil ports and the bank's MIM plates, and the `ac` bench at tt found no -3 dB band at all, because about 56 ohm in series with 1.33 pF adds more loss than the coil's own. The coil ports were moved onto the bank and the tank was strapped on metal5 (see L1 in the design review), every bench now simulates the extraction with the tank nets' resistance kept (`flow/reduce_wiring.py` shorts the resistance of every other net), and the `tank_resistance` bench holds the resistance from each port.
+
+## Merged fingers ran through one finger's contact
+
+With resistance kept on the tank nets, each finger's drain is a piece of its own, with about 214 ohm of contact resistance. The merge first joined each merged device at one finger's piece, so a whole weight's current ran through that one contact, and the `ac` bench at tt trimmed to Q code 63 with a margin of one code. The merge now ties the pieces that a device's fingers reach into one node, so that every finger's contact carries its own share.
+
+## Merged devices one percent stronger than their fingers at ss and ff
+
+The `fingers` bench compares each merged device's operating current with the sum of its drawn fingers. It gave 0.006 % at tt and 0.67 to 1.21 % at the four other corners. A single device at ss, written once as W 256 um and nf 32 and once as 32 fingers of 8 um, carried 1.04 % more current in the first form, in a scratch run with the sign-off's own settings. The kit's models scale their corner shift of threshold by an instance's own width, which is the total width when a device is written with nf. The merge now writes m copies of one finger with mult set to the finger count, which keeps the mismatch area, and the bench reads under 0.01 % at every corner.
+
+## Gate-line imbalance inside the array
+
+Mirroring the middle channel alone left ls_n 12.8 fF heavier than ls_p. The ls_n strap ran 0.3 um from the array's vdd strap, and every unit's tail column crossed only the ls_n strap. The vdd strap was narrowed and moved, and the tail columns were carried over both gate straps. A first attempt with whole metal5 sheets over the array coupled ls_p to both tanks by about 4 fF more, so the tank buses became fingers that cross both bands and keep 3 um clear of the array.
+
+## Shifter lag over 14 degrees after the tank straps
+
+After the tank repair the `shifter` bench gave 15.9 degrees at ss_hot and 15.4 degrees at ff_hot. Scratch copies of the extraction, each with one group of parts taken out, showed that the gate lines' own capacitance was not the main cause. About 60 ohm lay between the coil port and the followers' gates, 47 ohm of it in gates contacted at one end and 13 ohm in the channel bus with single via2 cuts. The followers' gates are now contacted at both ends, each shifter's tank pin is fed on metal4 from the array's band, and each follower is 360 um (36 fingers of 10 um) at the same current. The lag is now 13.0 degrees at ss_hot.
+
+## Held trim leaves the hold window
+
+With codes trimmed at 27 C and 1.8 V and then held, the first tank-repair runs gave 17.4 MHz of bandwidth at 7 C and 42.7 MHz at 47 C at tt, which misses flatness cold and the bandwidth row hot. An ideal constant tail current left 17.3 and 43.2 MHz, and the core alone still moved about 25 MHz a volt with the supply. An ideal tail current rising 1.3 % a kelvin and falling half of itself a volt held the window in a scratch run, which set the target for `bisq_tailbias`. No poly resistor of the kit has a negative coefficient in these models (res_high_po reads +0.47e-3 a kelvin), so a constant-gm reference on poly cannot supply the rise. The block instead biases an L 2 NMOS near threshold from a divided zero-temperature-coefficient voltage.
+
+## Tail headroom at the hot corners
+
+The first tail bias rose about 1.8 times from 27 to 85 C, and at 1.62 V and 85 C the tail's Vdsat, the cell's Vsg and the gate replica's sink no longer fitted the supply, so the `headroom` bench read -0.113 V at ss_hot and -0.193 V at ff_hot. A wider sink with a stronger replica (0.040 V), lower unit currents (the first growing code rose to 64 at ff_hot) and a raised cell-gate bias (0.013 V) each fell short. A ceiling built of mirrors, which takes the smaller of the rising current and a current from the supply sense, with the gate replica's sink fed from the same sense, met the headroom row at every corner (0.114 V at ss_hot), while the first growing code stays at 56 or below. A ceiling made of two NMOS devices in series was tried first and behaved as a source follower, which cut the current at 27 C from 90 to about 66 uA before it clipped anything.
+
+## Planted tail fault no longer caught by the bandwidth row
+
+`halved_array_tails.patch` halves every unit tail current. With the stronger units the trim still finds a code inside 36 MHz at every corner, so the bandwidth row no longer catches it. The fault still moves the model's unit conductance, and it leaves no growing code up to 63 at any corner, so its entry now names the `q_threshold` row.
