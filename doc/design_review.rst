@@ -211,3 +211,71 @@ that covers it now.
        bias and the repaired shifters put the first growing code at 56 or below at every
        corner.
      - ``ac`` (``coil_r_ohm``, rows ``q_margin`` and ``q_threshold``) at every corner
+
+Review of the changed plan for the held trim
+--------------------------------------------
+
+The tail bias, the trim's new target, the repaired tank wiring and the wider shifters changed
+the plan, so the changed plan was reviewed by one reviewer who had only the specification and
+that plan, and who ran no simulation. The findings below are the reviewer's, each with what
+was done about it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The plan's calibration still sets the Q code to q_osc less 31 MHz over the bandwidth
+       of one code, while the trim now aims at 32.4 MHz. With q_osc up to one code late and
+       n rounded, the calibrated bandwidth falls to 24.8 to 26.2 MHz at some temperatures,
+       under the 28.3 MHz flatness edge.
+     - serious
+     - When the calibration mode is built, its target is the trim's 32.4 MHz, and the
+       threshold and the code step are both taken from the growth rates one and two codes
+       above q_osc, which lands within half a code of the target whether or not a trial
+       fires late.
+     - the calibration bench, not built yet
+   * - W2
+     - The held centre error cannot meet 8 MHz with this bank. A trim leaves up to half a
+       bank step (8 to 20 MHz steps), and the centre moves about -3.25 MHz from 27 to 47 C,
+       so the largest step would have to be 9.5 MHz or less.
+     - serious
+     - None in this work. The limit is the specification's and is not eased, so the row
+       stays in ``signoff/pending`` with its best figure. A finer, more uniform bank step in
+       the drawn core is the fix that the review names.
+     - ``drift`` (``window_centre_error``) at every corner
+   * - W3
+     - The supply sense of ``bisq_tailbias`` is a poly resistor from vdd into an NMOS diode,
+       which no mirror gate controls, so a standby that pulls the mirror gates would still
+       draw about vdd over that resistor.
+     - serious
+     - When standby is built, a PMOS in series with the sense resistor, opened by en.
+     - the standby bench, not built yet
+   * - W4
+     - The tail current's ceiling is the supply less a Vgs over one poly resistor, so it
+       follows the poly's spread. Fast transistors with high passives at 85 C and 1.62 V
+       could lift the first growing code above 61, and slow transistors with low passives
+       could raise the ceiling into the tail's headroom.
+     - serious
+     - The crossing runs now include ff_hot_phigh beside ss_hot_plow, with the ``ac`` and
+       ``headroom`` benches, whose results are recorded in the crossing notes.
+     - ``make -k crossings``
+   * - W5
+     - The calibration's pull constant is fixed at 0.57 MHz a code, while the pull scales
+       with the unit conductance, which moves with temperature. The count's target would
+       be 2 to 3.6 MHz off at the ends of the temperature range.
+     - minor
+     - When the calibration mode is built, the pull is scaled by the measured code step.
+     - the calibration bench, not built yet
+   * - W6
+     - The held window's margin was shown on the nominal devices only, while the tail sink
+       runs near threshold, where mismatch moves its current most.
+     - minor
+     - ``drift`` now runs ten mismatch samples at tt, and two rows hold the window's
+       bandwidth and flatness in every sample.
+     - ``drift`` (``window_bandwidth_mismatch``, ``window_flatness_mismatch``)
