@@ -6,7 +6,7 @@ ibias ibias 0 50u
 xref ibias ibias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-xdut ibias vbt vdd 0 bisq_tailbias
+xdut ibias vbt vsense vdd 0 bisq_tailbias
 
 * array tail sink of bisq_bias, drain held at its master diode's level
 vsink sink 0 0.9
@@ -16,7 +16,7 @@ xsink sink vbt 0 0 sky130_fd_pr__nfet_01v8 L=2 W=320 nf=20
 .control
 set num_threads=1
 
-* sink current at the edges of the hold window, at the corner's supply
+* sink current at the edges of the hold window
 * The window's temperatures replace the corner's own, which the hold does not cover.
 option temp=7
 op

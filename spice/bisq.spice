@@ -6,7 +6,7 @@ xcore vdd vss in_p in_n tank_p tank_n ls_p ls_n vbp vbq vgi vgc
 xcoil tank_p tank_n center bisq_coil
 xdamp center vss bisq_ctdamp
 xbuffer tank_p tank_n out_p out_n vbp vdd vss bisq_buffer
-xbias ibias vbp vbq vgi vgc vdd vss vbt bisq_bias
-xtailbias vbp vbt vdd vss bisq_tailbias
+xbias ibias vbp vbq vgi vgc vdd vss vbt vsense bisq_bias
+xtailbias vbp vbt vsense vdd vss bisq_tailbias
 xleads tank_p tank_n in_p in_n out_p out_n vss bisq_leads
 .ends bisq

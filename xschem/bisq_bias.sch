@@ -11,22 +11,27 @@ so every 12/0.5 mirror unit carries 60 uA;
 at ss_hot on the extracted core} -60 -300 0 0 0.2 0.2 {}
 T {RC filter on vbp
 20k and 2 pF, corner near 4 MHz} 140 -300 0 0 0.2 0.2 {}
-T {NMOS reference for the sinks
-L 1 so that the 30 and 40 uA replica sinks match} 400 -300 0 0 0.2 0.2 {}
+T {NMOS reference for the input replica sink
+L 1 to match the 30 uA sink} 400 -300 0 0 0.2 0.2 {}
 T {array tail branch vbq, 1.5 tail units at 90 uA
-at 27 C, so a unit tail carries 60 uA; at 40 uA
+at 27 C, so a unit tail carries 60 uA. At 40 uA
 ff_hot ran out of code with the coil's
-temperature coefficient
-gate vbt from bisq_tailbias, which sets the
-branch's temperature and supply slopes
+temperature coefficient.
+gate vbt from bisq_tailbias, 6.7 times its vbt
+diode, which sets the branch's temperature and
+supply slopes and its ceiling
 L 2 keeps the sink flat against vbq
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}
-T {cell gate replica: two unit cell devices at
-20 uA each, the unit density; 11.5 um of
-poly drops their source below vdd by the
-tail headroom and keeps the 40 uA sink
-out of triode at ss_hot} 1100 -300 0 0 0.2 0.2 {}
+T {cell gate replica: one 2/0.35 cell device at
+51 uA, the density of a unit at 85 C, so vgc
+leaves room for the hottest unit. 11.5 um of
+poly drops its source below vdd by the tail
+headroom.
+162/2 sink, 2.7 times the supply sense in
+bisq_tailbias, so the drop shrinks at a low
+supply and the sink stays out of triode at
+ss_hot. L 2 to match the sense diode.} 1100 -300 0 0 0.2 0.2 {}
 T {input gate replica: 1/40 of an input device
 at 30 uA, same headroom for the input tail} 1500 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
@@ -37,6 +42,7 @@ C {devices/opin.sym} -400 -180 0 0 {name=p5 lab=vgc}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=vdd}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vss}
 C {devices/ipin.sym} -400 -90 0 0 {name=p8 lab=vbt}
+C {devices/ipin.sym} -400 -60 0 0 {name=p9 lab=vsense}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -200 0 0 {name=M1
 L=0.5
 W=10
@@ -151,7 +157,7 @@ C {devices/lab_pin.sym} 1100 -220 0 0 {name=l29 lab=cell_replica}
 C {devices/lab_pin.sym} 1080 -250 0 0 {name=l30 lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 -100 0 0 {name=M6
 L=0.35
-W=4
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -168,8 +174,8 @@ C {devices/lab_pin.sym} 1080 -100 0 0 {name=l32 lab=vgc}
 C {devices/lab_pin.sym} 1120 -70 0 0 {name=l33 lab=vgc}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l34 lab=cell_replica}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M7
-L=1
-W=6.6
+L=2
+W=162
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -182,7 +188,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l35 lab=vgc}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l36 lab=vbn}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l36 lab=vsense}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C3 W=31.5 L=31.5 MF=1 spiceprefix=X model=cap_mim_m3_1}
