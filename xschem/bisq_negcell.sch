@@ -11,8 +11,9 @@ T {cross-coupled pair, 2 um a finger
 gm near 0.1 mS a finger at 20 uA,
 Vov about 0.25 V (low excess noise)
 well tied to the tail node} -20 80 0 0 0.2 0.2 {}
-T {tail, 40 uA a finger from vbq
-L 0.5 for matching, Vdsat about 0.2 V} 140 -300 0 0 0.2 0.2 {}
+T {tail, about 60 uA a finger at 27 C from vbq,
+rising with temperature to a ceiling
+L 0.5 for matching} 140 -300 0 0 0.2 0.2 {}
 T {code switch: tail gate to vbq when q is high,
 pulled to vdd when q is low, so no switch
 sits in series with the signal current;
