@@ -112,10 +112,10 @@ codestep: netlists extract
 crossings: crossings-corners crossings-coupling
 
 crossings-corners: netlists extract
-	signoff sim benches/crossings/bisq_crossings.toml ac headroom shifter --samples 0 --out build/crossings/corners
+	signoff sim benches/crossings/bisq_crossings.toml ac headroom shifter --samples 0 -j 2 --out build/crossings/corners
 
 crossings-coupling: netlists extract
-	signoff sim signoff/bisq.toml kick --corner tt,ff_hot,ff_cold --samples 0 --at coil_k=0,0.35,0.7 --out build/crossings/coupling
+	signoff sim signoff/bisq.toml kick --corner tt,ff_hot,ff_cold --samples 0 --at coil_k=0,0.35,0.7 -j 3 --out build/crossings/coupling
 
 # Codes trimmed at 27 C and 1.8 V, held at the edges of the hold window, at every corner
 drift: netlists extract
