@@ -180,7 +180,9 @@ def main():
     folder = pathlib.Path(env["SIGNOFF_DIR"])
     corner = env["SIGNOFF_CORNER"]
     temp = float(env["SIGNOFF_TEMP"])
-    coil = fit.coil_series(ROOT / "spice" / "bisq_coil.spice")
+    # coil's series resistance at the corner's temperature, as the transistor runs see it
+    resistance, inductance = fit.coil_series(ROOT / "spice" / "bisq_coil.spice")
+    coil = (fit.coil_resistance_at(ROOT / "spice" / "bisq_coil.spice", resistance, temp), inductance)
     instances = fit.input_instances(env["SIGNOFF_NETLIST"])
     say(f"corner {corner}, coil {coil[0]:.3g} ohm and {coil[1] * 1e9:.4g} nH, input instances {' '.join(instances)}")
 

@@ -60,6 +60,19 @@ def coil_series(path):
     return sum(resistance), sum(inductance)
 
 
+def coil_resistance_at(path, resistance, temp):
+    """Coil series resistance at temp, from bisq_coil's coefficient coil_tc about 27 C"""
+    coefficients = []
+    with open(path) as handle:
+        for line in handle:
+            match = re.fullmatch(r"\s*\.param\s+coil_tc\s*=\s*(\S+)\s*", line, flags=re.IGNORECASE)
+            if match:
+                coefficients.append(spice_number(match.group(1)))
+    if len(coefficients) != 1:
+        raise FitError(f"{path}: needs one .param coil_tc, found {len(coefficients)}")
+    return resistance * (1 + coefficients[0] * (temp - 27.0))
+
+
 # ngspice wrdata tables
 
 def read_wrdata(path):

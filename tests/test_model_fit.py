@@ -42,6 +42,17 @@ def test_coil_series_of_the_project_coil():
     assert inductance == pytest.approx(16e-9)
 
 
+@pytest.mark.parametrize("temp, factor", [(27.0, 1.0), (85.0, 1 + 3.5e-3 * 58), (-40.0, 1 - 3.5e-3 * 67)])
+def test_coil_resistance_follows_the_project_coils_coefficient(temp, factor):
+    path = ROOT / "spice" / "bisq_coil.spice"
+    assert fit.coil_resistance_at(path, 11.3, temp) == pytest.approx(11.3 * factor)
+
+
+def test_coil_resistance_fails_without_a_coefficient():
+    with pytest.raises(FitError):
+        fit.coil_resistance_at(CASES / "model_coil.spice", 4.0, 85.0)
+
+
 def test_coil_series_fails_on_a_missing_part():
     with pytest.raises(FitError):
         fit.coil_series(CASES / "model_coil_open.spice")

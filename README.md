@@ -104,7 +104,7 @@ The behavioural model `model/bisq.va` is a Verilog-A module for OpenVAF. `make m
 | gm_in, c_feed | differential transconductance, and its delay as a feedforward capacitance | the tank's response from 840 to 960 MHz, with the coil known |
 | c_gd | gate-drain capacitance of each input device | each pin's admittance against the tank's swing at three Q codes |
 | g_in, c_in | rest of each pin's admittance to ground | the same fit |
-| l_tank, r_coil | coil inductance and series resistance | `spice/bisq_coil.spice` |
+| l_tank, r_coil | coil inductance and series resistance at the corner's temperature | `spice/bisq_coil.spice` and its coil_tc |
 | c_zero, c_step | tank capacitance at code 0 and the bank step | admittance at 900 MHz, trimmed and next frequency code |
 | g_loss | loss beside the coil's own, at Q code 0 | intercept of the conductance against Q code |
 | g_unit, c_unit | negative conductance and capacitance of one Q code unit | slope of the admittance against Q code |
