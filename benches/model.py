@@ -17,12 +17,14 @@ from model import fit  # noqa: E402
 from model.deck import model_top, run_ngspice  # noqa: E402
 from model.fit import FitError  # noqa: E402
 from model.extract import (CENTRE, R_LOAD_SECOND, R_SOURCE, VSAT_RESIDUAL_DB,  # noqa: E402
-                           fit_large_signal, fit_small_signal, predicted_one_db, tank_loss)
+                           fit_large_signal, fit_small_signal, predicted_one_db, tank_loss, tone_drops)
 
 CODE_STEP = 3
 TRIM_MEASURES = ("s_gpk", "s_fpk", "s_flo", "s_fhi", "s_pha", "s_phb")
 SMALL_DBM = -60.0
 FIRST_DBM = -36.0
+LAST_FIRST_DBM = -24.0
+FIRST_DROP_DB = 0.1
 
 
 def say(text):
@@ -204,11 +206,20 @@ def main():
     say(f"transistor gain at 900 MHz {transistor['gain_db']:.3f} dB")
 
     # tanh constant from two large tones, the second near the predicted 1 dB point
-    first = tones(env, folder, "tones_first", q_trim, f_trim, [SMALL_DBM, FIRST_DBM])
+    # A tone that barely compresses, or expands a little, fits no tanh constant, so the first
+    # tone is raised in 3 dB steps until its gain drops measurably.
+    first_dbm = FIRST_DBM
+    first = tones(env, folder, "tones_first", q_trim, f_trim, [SMALL_DBM, first_dbm])
+    while tone_drops(first)[1][0] < FIRST_DROP_DB:
+        if first_dbm >= LAST_FIRST_DBM:
+            raise FitError(f"no tone up to {LAST_FIRST_DBM:g} dBm drops the gain by {FIRST_DROP_DB} dB")
+        say(f"{first_dbm:g} dBm drops {tone_drops(first)[1][0]:.3f} dB, first tone raised by 3 dB")
+        first_dbm += 3.0
+        first = first[:1] + tones(env, folder, f"tones_first_{int(-first_dbm)}", q_trim, f_trim, [first_dbm])
     v_sat, residual, drops, small_db = fit_large_signal(parameters, first, transistor["gain_db"])
     parameters["v_sat"] = v_sat
     second_dbm = round(min(max(predicted_one_db(parameters), -45.0), -15.0), 1)
-    say(f"{FIRST_DBM:g} dBm drops {drops[0]:.3f} dB, V_sat {v_sat * 1e3:.1f} mV, next tone {second_dbm:g} dBm")
+    say(f"{first_dbm:g} dBm drops {drops[0]:.3f} dB, V_sat {v_sat * 1e3:.1f} mV, next tone {second_dbm:g} dBm")
     second = tones(env, folder, "tones_second", q_trim, f_trim, [second_dbm])
     v_sat, residual, drops, small_db = fit_large_signal(parameters, first + second, transistor["gain_db"])
     parameters["v_sat"] = v_sat
@@ -229,7 +240,7 @@ def main():
               "parameters": parameters, "checks": checks,
               "transistor": {"gain_db": transistor["gain_db"], "nf_db": nf_transistor,
                              "centre_hz": transistor["centre"], "bandwidth_hz": transistor["bandwidth"],
-                             "tone_drops_db": drops, "tone_dbm": [FIRST_DBM, second_dbm]},
+                             "tone_drops_db": drops, "tone_dbm": [first_dbm, second_dbm]},
               "model": {"gain_db": model["gain_db"], "nf_db": nf_model,
                         "centre_hz": model["centre"], "bandwidth_hz": model["bandwidth"], "ip1db_dbm": model["ip1db_dbm"],
                         "noise_dbm": noise_dbm, "dr_db": dr_db}}

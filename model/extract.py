@@ -244,19 +244,19 @@ def predicted_one_db(parameters):
     return 0.5 * (low + high)
 
 
+def tone_drops(tone_runs):
+    """Gain of the small tone in dB, and each larger tone's gain drop against it."""
+    small = tone_runs[0]
+    small_db = 20 * math.log10(abs(small["out"] / small["pins"]))
+    return small_db, [small_db - 20 * math.log10(abs(run["out"] / run["pins"])) for run in tone_runs[1:]]
+
+
 def fit_large_signal(parameters, tone_runs, ac_gain_db):
     """V_sat from the gain drops of the large tones against the small one."""
-    small = tone_runs[0]
-    small_gain = abs(small["out"] / small["pins"])
-    small_db = 20 * math.log10(small_gain)
+    small_db, drops = tone_drops(tone_runs)
     if abs(small_db - ac_gain_db) > TONE_AC_DB:
         raise FitError(f"small-tone gain {small_db:.3f} dB against {ac_gain_db:.3f} dB by AC")
-    drives = []
-    drops = []
-    for run in tone_runs[1:]:
-        drop = small_db - 20 * math.log10(abs(run["out"] / run["pins"]))
-        drives.append(abs(transconductance(parameters)) * abs(run["pins"]))
-        drops.append(drop)
+    drives = [abs(transconductance(parameters)) * abs(run["pins"]) for run in tone_runs[1:]]
     admittance = small_tank_admittance(parameters)
     array_g = parameters["q_code"] * parameters["g_unit"]
     v_sat, residual = fit.fit_vsat(drives, drops, admittance, array_g)

@@ -171,7 +171,7 @@ Each planted fault is a patch in `tests/faults/` that the sign-off applies to a 
 | `uncrossed_cell_gates.patch` | the negative-gm cell's gates wired to the shifter output on their own side | `bisq_core.toml` | LVS |
 | `tank_stub_on_wrong_line.patch` | every block's tank_n pin routed onto the tank_p line, which shorts the tank | `bisq_core.toml` | LVS |
 | `crossed_shifter_outputs.patch` | the shifter outputs crossed, in the netlist and the layout together | `bisq.toml` | bandwidth row |
-| `halved_array_tails.patch` | the array's tail reference diode drawn twice as wide, halving every unit tail | `bisq.toml` | bandwidth row, with the model's unit conductance beside it (Model) |
+| `halved_array_tails.patch` | the array's tail reference diode drawn twice as wide, halving every unit tail | `bisq.toml` | q_threshold row (no growing code up to 63 at four corners), with the model's unit conductance beside it (Model) |
 | `long_frame_applied.patch` | the register applies a frame of ten or more bits | `bisq.toml` | logic_bench row |
 
 ## Layout
@@ -183,10 +183,26 @@ The core (input pair, shifters, negative-gm array and capacitor bank) is drawn b
 | Command | What it does |
 |---|---|
 | `make layout` | draws the core into `build/layout` (Magic cells and GDS) |
-| `make extract` | extracts it with `signoff extract` and merges the fingers with `flow/merge_fingers.py` |
+| `make extract` | extracts it with resistance (`signoff extract`), shorts the resistance off the tank nets with `flow/reduce_wiring.py` and merges the fingers with `flow/merge_fingers.py` |
 | `signoff run signoff/bisq_core.toml` | Magic and KLayout DRC, netgen LVS, the extraction and one row on the core alone, with its two planted faults |
 
 Magic extracts every finger as its own device. The merge joins fingers that share gate, body, model, length and both ends into m copies of one finger, with that finger's width, areas and perimeters, because the kit's corner terms scale with an instance's own width. It keeps every extracted capacitor, and is tested by `tests/test_merge_fingers.py`. Where the fingers of one merged device end on separate pieces of a tank net, the merge ties those pieces together at the merged device, so that each finger's contacts and wiring still carry its own share of the current. It makes the transient benches about ten times faster, and sign-off checks that the merged netlist still matches the schematic.
+
+## Tank wiring
+
+About 1 mA peak circulates between the coil and the tank capacitors for each 100 mV of differential swing, so every ohm in series with the capacitors is loss, and 1 ohm a side costs as much as 18 % more coil resistance. The core is therefore extracted with resistance, and `flow/reduce_wiring.py` keeps the wiring resistance of tank_p, tank_n and the bank's plates while it shorts the resistance of every other net, because the whole core with resistance made one `ac` run take over 15 minutes. Every net keeps its capacitance. The extraction that every bench simulates is the result, with its fingers merged.
+
+The `tank_resistance` bench reads that extraction and prints, for each coil port, the loss-equivalent resistance to each group of tank capacitors: the power lost in the wiring over the square of the current, with the current shared over the capacitors by their area (and over the array's drains by their width). It also prints the worst single point of each group. For the array it splits the figure into the strap and the fingers' own drain contacts, which it finds by joining every other node of the net to the port.
+
+| Row | Figure | Limit | Value |
+|---|---|---|---|
+| tank_fixed_resistance | `r_fixed_ohm`, port to the fixed MIM pair, worse side | at most 0.5 ohm | 0.100 ohm |
+| tank_bank_resistance | `r_bank_ohm`, port to each bank bit's plates, worst bit and side | at most 0.5 ohm | 0.077 ohm |
+| tank_array_resistance | `r_array_strap_ohm`, port to the array's strap, worse side | at most 1 ohm | 0.271 ohm |
+
+The first drawn core had 26.4 to 29.6 ohm a side here and no passband at all once this resistance was simulated (see the design review, L1). The array's fingers add 3.4 ohm a side of their own contacts (`r_array_drains_ohm` is 3.67 ohm), which no wiring can remove, and the array carries little of the tank's current.
+
+The `fingers` bench checks the merge. At each corner it takes the operating point of the whole circuit, with every code bit set, once on the merged extraction and once on the reduced extraction with every finger drawn, and prints the largest error of a merged device's current against the sum of its fingers (`current_error_pct`, row `finger_merge` at most 0.5 %). Every configuration sets ngspice's `wnflag=1`, so that a device written with nf is modelled as its fingers. The kit's corner shift of threshold scales with an instance's own width, so a merged device is written as m copies of one finger, with mult for its mismatch area.
 
 ## Drift
 
@@ -215,6 +231,14 @@ POINT is `cold` (7 C), `hot` (47 C), `low` (1.71 V), `high` (1.89 V), `trim` (27
 | q_threshold | ac.q_unstable | at most 61, so that calibration can count two codes above the threshold |
 
 `make drift` runs the bench at all five corners into `build/drift`. A bandwidth is signed by the same phase test that the margin search uses, because an AC analysis shows a growing resonance with the same magnitude as a decaying one.
+
+### Array tail bias
+
+The tank's loss follows the coil's metal (3.5e-3 a kelvin, `coil_tc` in `spice/bisq_coil.spice`), while a cell's conductance at a constant tail current falls as the temperature rises. The array's tails are therefore biased by `bisq_tailbias`. A 12/0.5 PMOS from vbp holds an 8/2 NMOS diode near its zero-temperature-coefficient point, two poly resistors divide that voltage to about 0.6 V, and a 48/2 NMOS biased there carries a current that rises about 1.2 % a kelvin near 27 C. A supply sense (60 um of poly into a 60/2 NMOS diode) pulls the divider down, so the current falls about 5 % for each 0.1 V of supply, which cancels the core's own rise of Q with the supply. A clamp built of mirrors passes the smaller of the rising current and a ceiling taken from the supply sense, so the current stops rising near 75 C at 1.8 V and near 47 C at 1.62 V, where the tails would otherwise leave saturation. In `bisq_bias`, an L 2 NMOS sink on vbt draws the array's tail master, and the cell-gate replica's sink is fed from the same supply sense. The block runs from vbp, so it needs no start-up of its own.
+
+The `tailbias` bench runs the block alone into a copy of the sink at 7, 27 and 47 C and prints `rise_ratio`, the sink's current at 47 C over that at 7 C, which the row `tail_rise` holds to at least 1.62 at 1.8 V. A unit tail carries about 62 uA at 27 C and 1.8 V at tt.
+
+The datasheet's hold-window table, from `make hold-window`, gives the temperatures and supplies over which a trim made at 27 C and 1.8 V holds every `ac` row at each process. Outside that window the radio must trim again.
 
 ## Crossings
 
