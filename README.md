@@ -39,7 +39,7 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, trim, the code regis
 
 ## Results
 
-Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the fingers merged as the schematic draws them, is what every bench simulates. The coil, buffer, bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The figures come from the clean-clone run of `.ci/run` on the final design described under CI, and an earlier whole run of `make signoff` on the same circuit printed the same values. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
+Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the wiring resistance of the tank nets, the capacitance of every net and the fingers merged, is what every bench simulates. The coil, buffer, bias, tail bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The coil's series resistance follows its metal's temperature coefficient at every corner. The figures come from the clean-clone run of `.ci/run` on the final design described under CI, and an earlier whole run of `make signoff` on the same circuit printed the same values. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
 
 | Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|

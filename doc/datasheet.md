@@ -2,7 +2,7 @@
 
 BISQ is a 900 MHz bandpass front end for a sub-GHz receiver on SKY130. It selects one 20 MHz channel ahead of the mixer, where a receiver would otherwise use an off-chip SAW filter, with a loaded bandwidth of about 31 MHz (3.5 %) and a noise figure of 3.6 to 6.9 dB over the corners. A PFET common-source pair drives a centre-tapped 16 nH coil of Q 8. A binary-weighted array of 63 unit cells, each a cross-coupled PFET pair at moderate overdrive, cancels most of the tank's loss, a 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. The code register `bisq_ctrl` loads both codes over a three-wire serial port.
 
-Every figure in this datasheet names its source. *Extracted* figures come from the drawn core's C-only extraction, simulated with the coil, buffer, bias and centre-tap damping from their schematics. *Model* figures come from the Verilog-A model, fitted at each corner to runs of the extracted circuit. *Logic* figures come from the code register's testbenches and its OpenROAD flow.
+Every figure in this datasheet names its source. *Extracted* figures come from the drawn core's extraction, with the wiring resistance of the tank nets and the capacitance of every net, simulated with the coil, buffer, bias, tail bias and centre-tap damping from their schematics. *Model* figures come from the Verilog-A model, fitted at each corner to runs of the extracted circuit. *Logic* figures come from the code register's testbenches and its OpenROAD flow.
 
 ## Block diagram
 
@@ -66,6 +66,18 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 4. Apply both codes.
 
 The array's lagging admittance pulls the centre down by about 0.57 MHz a Q code, from 916.6 MHz at code 0 to 896.0 MHz at code 36, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.3 MHz and the peak gain by about 0.6 dB. These figures are from the `qcode` run at tt and frequency code 8 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
+
+### Holding the trim
+
+A trim holds while the temperature and supply stay near the point where it was made, because the array's tail current follows the coil's loss (see the README's Array tail bias). The table gives how far a trim made at 27 C and 1.8 V holds every `ac` row (bandwidth at most 36 MHz and not growing, flatness at most 3 dB, gain at least 10 dB, centre error at most 8 MHz, and at least one Q code below the first growing code), at each process with its own passives. The temperature is swept at 1.8 V in 5 C steps from -40 to 85 C, and the supply at 27 C in 30 mV steps from 1.62 to 1.98 V (`make hold-window`).
+
+| Process and passives | Temperature at 1.8 V | Beyond it | Supply at 27 C | Beyond it |
+|---|---|---|---|---|
+| tt | -20 to 45 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
+| ss, passives high | -40 to 27 C | centre error hot | 1.77 to 1.98 V | centre error |
+| ff, passives low | -20 to 50 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
+
+The bandwidth itself holds between 30.2 and 36.0 MHz from -40 to 50 C at every process, and the centre frequency moves about -0.18 MHz a kelvin. At ss the trim already lands 8 MHz low, on the bank's coarsest step, so the centre error limits the window there, and the held trim misses the 8 MHz row from 30 C upward. This is listed as unmet in `signoff/pending`. Outside the window in this table your radio must trim the filter again.
 
 ### Code register
 
