@@ -2,7 +2,6 @@
 # BISQ drift bench
 
 import math
-import os
 import pathlib
 import re
 import sys
@@ -11,7 +10,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # import the model package, not the model bench beside this script
 sys.path[0] = str(ROOT)
 
-from model.deck import run_ngspice  # noqa: E402
+from model.deck import environment, run_ngspice  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 TRIM_TEMP = 27.0
@@ -36,15 +35,6 @@ class DriftError(Exception):
 
 def say(text):
     print(f"drift: {text}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise DriftError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 def retarget(header, temp, vdd):

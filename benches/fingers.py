@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 # BISQ merged fingers against the drawn fingers
 
-import os
 import pathlib
 import re
 import sys
@@ -11,7 +10,7 @@ sys.path[0] = str(ROOT)
 sys.path.insert(1, str(ROOT / "flow"))
 
 from merge_fingers import NetlistError, members  # noqa: E402
-from model.deck import run_ngspice  # noqa: E402
+from model.deck import environment, run_ngspice  # noqa: E402
 from model.fit import FitError  # noqa: E402
 
 UNMERGED = ROOT / "build" / "extracted" / "bisq_core_reduced.spice"
@@ -29,14 +28,6 @@ Q_CODE = 63
 
 def say(text):
     print(f"fingers: {text}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise FitError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 def transistors(core):

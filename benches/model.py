@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path[0] = str(ROOT)
 
 from model import fit  # noqa: E402
-from model.deck import model_top, run_ngspice  # noqa: E402
+from model.deck import environment, model_top, run_ngspice  # noqa: E402
 from model.fit import FitError  # noqa: E402
 from model.extract import (CENTRE, R_LOAD_SECOND, R_SOURCE, VSAT_RESIDUAL_DB,  # noqa: E402
                            fit_large_signal, fit_small_signal, predicted_one_db, tank_loss, tone_drops)
@@ -29,15 +29,6 @@ FIRST_DROP_DB = 0.1
 
 def say(text):
     print(f"model: {text}", flush=True)
-
-
-def environment():
-    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
-             "SIGNOFF_TEMP")
-    missing = [name for name in names if not os.environ.get(name)]
-    if missing:
-        raise FitError(f"environment lacks {', '.join(missing)}")
-    return {name: os.environ[name] for name in names}
 
 
 def circuit(env, source):

@@ -1,5 +1,6 @@
 # BISQ model decks
 
+import os
 import pathlib
 import subprocess
 
@@ -19,6 +20,16 @@ set ng_nomodcheck
 set norefvalue
 set ngbehavior=hsa
 """
+
+
+def environment():
+    """What signoff sets for a command bench, which must all be there"""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD",
+             "SIGNOFF_TEMP")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise FitError(f"environment lacks {', '.join(missing)}")
+    return {name: os.environ[name] for name in names}
 
 
 def model_card(parameters, name="bisq_va"):
