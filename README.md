@@ -269,8 +269,8 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 | `spice/` | the levels above the leaves: `bisq_core`, `bisq`, the coil model and the leads outside the core |
 | `layout/` | the Magic scripts that draw the core, one for each block and one that assembles them, and the picture script |
 | `rtl/` | the code register in SystemVerilog and its description |
-| `flow/` | the finger merge for the extracted core, the configuration that `make extract` uses, and the code register's OpenROAD flow and report parser |
-| `benches/` | ngspice testbenches, the shared fixture, the trim search, the shared response measurement and margin search, the drift bench, the model bench, the crossing corners and the code register's Icarus testbenches |
+| `flow/` | the wiring reduction and finger merge for the extracted core, the configuration that `make extract` uses, and the code register's OpenROAD flow and report parser |
+| `benches/` | ngspice testbenches, the shared fixture, the trim search, the shared response measurement and margin search, the drift, tank resistance, finger and model benches, the crossing corners, the datasheet runs and the code register's Icarus testbenches |
 | `model/` | the Verilog-A model, its fits, its decks and the records made with it |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `tests/` | the Python tests of the scripts, the model and its fits, and their cases, and in `tests/faults/` the planted faults, each a patch that the sign-off applies to a copy |
