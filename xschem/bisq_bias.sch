@@ -24,16 +24,24 @@ L 2 keeps the sink flat against vbq
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}
 T {cell gate replica: one 2/0.35 cell device at
-51 uA, the density of a unit at 85 C, so vgc
-leaves room for the hottest unit. 11.5 um of
+52 uA, the density of a unit at 85 C, so vgc
+leaves room for the hottest unit. 10.5 um of
 poly drops its source below vdd by the tail
 headroom.
-162/2 sink, 2.7 times the supply sense in
-bisq_tailbias, so the drop shrinks at a low
-supply and the sink stays out of triode at
-ss_hot. L 2 to match the sense diode.} 1100 -300 0 0 0.2 0.2 {}
+1296/2 sink in 81 fingers, 2.7 times the supply
+sense, so the drop shrinks at a low supply and
+does not move with the poly's spread} 1100 -300 0 0 0.2 0.2 {}
 T {input gate replica: 1/40 of an input device
 at 30 uA, same headroom for the input tail} 1500 -300 0 0 0.2 0.2 {}
+T {sink diode for the vgc replica
+60/2 copies the supply sense 1:1 into an 8/2
+PMOS mirror, L 2 throughout for matching.
+480/2 diode, eight times sparser than the sense
+diode, so the sink's vdsat drops about 40 mV
+at 85 C. At ss, 1.62 V, 85 C and low poly the
+sink and the hottest unit tail share about
+0.22 V, and at the sense diode's own density
+the sink kept only 0.05 V over its vdsat.} 1900 -300 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=ibias}
 C {devices/opin.sym} -400 -270 0 0 {name=p2 lab=vbp}
 C {devices/opin.sym} -400 -240 0 0 {name=p3 lab=vbq}
@@ -148,7 +156,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=C2 W=52 L=52 MF=4 spicepref
 C {devices/lab_pin.sym} 900 -130 0 0 {name=l26 lab=vbq}
 C {devices/lab_pin.sym} 900 -70 0 0 {name=l27 lab=vdd}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1100 -250 0 0 {name=R2
-L=11.5
+L=10.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -175,8 +183,8 @@ C {devices/lab_pin.sym} 1120 -70 0 0 {name=l33 lab=vgc}
 C {devices/lab_pin.sym} 1120 -100 0 0 {name=l34 lab=cell_replica}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 100 0 0 {name=M7
 L=2
-W=162
-nf=1
+W=1296
+nf=81
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -188,7 +196,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1120 70 0 0 {name=l35 lab=vgc}
-C {devices/lab_pin.sym} 1080 100 0 0 {name=l36 lab=vsense}
+C {devices/lab_pin.sym} 1080 100 0 0 {name=l36 lab=vsink}
 C {devices/lab_pin.sym} 1120 130 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1120 100 0 0 {name=l38 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 0 0 0 {name=C3 W=31.5 L=31.5 MF=1 spiceprefix=X model=cap_mim_m3_1}
@@ -241,3 +249,75 @@ C {devices/lab_pin.sym} 1520 100 0 0 {name=l51 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1700 0 0 0 {name=C4 W=31.5 L=31.5 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 1700 -30 0 0 {name=l52 lab=vgi}
 C {devices/lab_pin.sym} 1700 30 0 0 {name=l53 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 100 0 0 {name=M10
+L=2
+W=60
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 70 0 0 {name=l54 lab=sense_copy}
+C {devices/lab_pin.sym} 1880 100 0 0 {name=l55 lab=vsense}
+C {devices/lab_pin.sym} 1920 130 0 0 {name=l56 lab=vss}
+C {devices/lab_pin.sym} 1920 100 0 0 {name=l57 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1900 -200 0 0 {name=M11
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1920 -230 0 0 {name=l58 lab=vdd}
+C {devices/lab_pin.sym} 1880 -200 0 0 {name=l59 lab=sense_copy}
+C {devices/lab_pin.sym} 1920 -170 0 0 {name=l60 lab=sense_copy}
+C {devices/lab_pin.sym} 1920 -200 0 0 {name=l61 lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2100 -200 0 0 {name=M12
+L=2
+W=8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 -230 0 0 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 2080 -200 0 0 {name=l63 lab=sense_copy}
+C {devices/lab_pin.sym} 2120 -170 0 0 {name=l64 lab=vsink}
+C {devices/lab_pin.sym} 2120 -200 0 0 {name=l65 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 100 0 0 {name=M13
+L=2
+W=480
+nf=30
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2120 70 0 0 {name=l66 lab=vsink}
+C {devices/lab_pin.sym} 2080 100 0 0 {name=l67 lab=vsink}
+C {devices/lab_pin.sym} 2120 130 0 0 {name=l68 lab=vss}
+C {devices/lab_pin.sym} 2120 100 0 0 {name=l69 lab=vss}

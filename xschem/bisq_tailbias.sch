@@ -23,8 +23,7 @@ T {supply sense vsense
 1.8 V. The wide diode sits near threshold, so its
 falling vgs offsets the poly's rise and the current
 holds within 1 % over temperature. Its copies run
-at low overdrive, which the vgc sink in bisq_bias
-needs with its drain near 0.2 V.
+at low overdrive.
 13.2/2 copy pulls 4.3 uA out of vdiv and lowers
 vdiv about 40 mV a volt, so the array current falls
 5 % per 0.1 V of supply and cancels the core's own
