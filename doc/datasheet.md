@@ -73,11 +73,11 @@ A trim holds while the temperature and supply stay near the point where it was m
 
 | Process and passives | Temperature at 1.8 V | Beyond it | Supply at 27 C | Beyond it |
 |---|---|---|---|---|
-| tt | -20 to 45 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
+| tt | -20 to 50 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
 | ss, passives high | -40 to 27 C | centre error hot | 1.77 to 1.98 V | centre error |
 | ff, passives low | -20 to 50 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
 
-The bandwidth itself holds between 30.2 and 36.0 MHz from -40 to 50 C at every process, and the centre frequency moves about -0.18 MHz a kelvin. At ss the trim already lands 8 MHz low, on the bank's coarsest step, so the centre error limits the window there, and the held trim misses the 8 MHz row from 30 C upward. This is listed as unmet in `signoff/pending`. Outside the window in this table your radio must trim the filter again.
+The bandwidth itself stays between 30.2 and 35.9 MHz from -40 to 50 C at every process, and the centre frequency moves about -0.18 MHz a kelvin. At ss the trim already lands 7.5 MHz low, on the bank's coarsest step, so the centre error sets the window there, and the held trim misses the 8 MHz row from 30 C upward and below 1.77 V. This is listed as unmet in `signoff/pending`. Outside the window in this table your radio must trim the filter again.
 
 ### Code register
 
