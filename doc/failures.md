@@ -103,3 +103,7 @@ The first tail bias rose about 1.8 times from 27 to 85 C, and at 1.62 V and 85 C
 ## Held centre error at ss
 
 The `drift` bench's window_centre_error row (at most 8 MHz over the hold window) stays unmet at ss. The trim at 27 C and 1.8 V with ss transistors and high passives lands on frequency code 4 with its peak 8 MHz low, because the bank's step there is about 16 MHz, and the held centre then moves about -3 MHz at 47 C and -2 MHz at 1.71 V. Three designs were run through the bench. The first tail bias on the first tank repair gave 7.5 MHz, the best figure, but it broke the headroom row at the hot corners. The same bias on the final layout, with its wider shifters, gave 9.5 MHz. The clamped tail bias that is built gave 11 MHz, because its larger current at 47 C pulls the centre further down. A trim target of 32 MHz in place of 32.4 MHz left the tt centre error at the cold edge at 9.0 MHz on the stand-in for the repaired wiring. The row is listed in `signoff/pending` with its figure. The review of the changed plan (W2 in the design review) shows that the bank's largest step would have to be 9.5 MHz or less, so the fix lies in a finer, more uniform bank in the drawn core.
+
+## Cell-gate replica's sink short of headroom at the ss crossings
+
+The crossing runs gave the `headroom` bench 0.064 V at ss_cold_plow and 0.051 V at ss_hot_plow, on M7 of `bisq_bias`, the sink of the cell-gate replica. Low passives raise the tail bias's poly-set ceiling, so the unit tails carried 93 uA at ss_hot_plow against 74 uA at ss_hot, and the sink and the hottest tail then shared only about 0.18 V of margin between them. Moving vgc with R2, M6 or a sink fed from vbn only trades one margin for the other. M7 now mirrors a diode of its own, eight times sparser than the sense diode, at the same current, which lowers its Vdsat from 0.096 to 0.058 V, and R2 went from 11.5 to 10.5 um to centre vgc. The same crossings then read 0.136 V and 0.107 V, and the five corners kept every row (scratch runs of the `headroom` bench on the crossing and sign-off configurations). Widening the sense diode and its copies gave more margin but moved the tail current at tt from 61.4 to 57.9 uA, and with it the trim, so it was not kept.
