@@ -9,7 +9,7 @@ T {40 ohm in the centre tap damps the
 common-mode tank near 2.5 GHz, where the
 followers show a negative conductance;
 the differential tank never sees it
-8 um wide for the 3.8 to 4.9 mA that the
+8 um wide for the 3 to 6 mA that the
 input pair and array tails return through it} 60 -60 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=center}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=vss}
