@@ -262,8 +262,11 @@ was done about it.
        could lift the first growing code above 61, and slow transistors with low passives
        could raise the ceiling into the tail's headroom.
      - serious
-     - The crossing runs now include ff_hot_phigh beside ss_hot_plow, with the ``ac`` and
-       ``headroom`` benches, whose results are recorded in the crossing notes.
+     - The crossing runs now include ff_hot_phigh beside ss_hot_plow. Their first run on the
+       clamped bias found the case: the cell-gate replica's sink read 0.051 V of headroom at
+       ss_hot_plow. It now mirrors a sparser diode of its own, and the final run holds every
+       row at every crossing, with 0.107 V at ss_hot_plow and a first growing code of 60 at
+       ff_hot_phigh. The ceiling still follows the poly, so those two margins stay thin.
      - ``make -k crossings``
    * - W5
      - The calibration's pull constant is fixed at 0.57 MHz a code, while the pull scales
