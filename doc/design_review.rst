@@ -280,5 +280,7 @@ was done about it.
        runs near threshold, where mismatch moves its current most.
      - minor
      - ``drift`` now runs ten mismatch samples at tt, and two rows hold the window's
-       bandwidth and flatness in every sample.
+       bandwidth and flatness in every sample. The flatness holds in every sample. The
+       bandwidth reached 36.08 MHz at 47 C in one sample of ten, so that row is listed in
+       ``signoff/pending`` (see the design failures).
      - ``drift`` (``window_bandwidth_mismatch``, ``window_flatness_mismatch``)

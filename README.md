@@ -133,14 +133,14 @@ The records too long for CI run on the model as fitted by the bench, by `make mo
 
 | Record | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| gain at 880 MHz | 13.29 dB | 9.60 dB | 13.42 dB | 11.61 dB | 14.16 dB |
-| gain at 900 MHz | 16.05 dB | 14.93 dB | 18.37 dB | 14.26 dB | 18.15 dB |
-| gain at 920 MHz | 11.30 dB | 13.58 dB | 14.97 dB | 9.36 dB | 13.58 dB |
-| input IP3, 898 and 902 MHz at -50 dBm | -21.0 dBm | -21.5 dBm | -26.1 dBm | -19.6 dBm | -23.2 dBm |
-| growth of the third-order products | 2.95 dB/dB | 2.95 dB/dB | 2.92 dB/dB | 2.93 dB/dB | 2.95 dB/dB |
-| 920 MHz blocker that compresses 900 MHz by 1 dB | -27.2 dBm | -31.0 dBm | -34.2 dBm | -25.5 dBm | -29.9 dBm |
+| gain at 880 MHz | 12.16 dB | 13.10 dB | 12.96 dB | 11.15 dB | 12.78 dB |
+| gain at 900 MHz | 15.87 dB | 14.56 dB | 17.58 dB | 13.79 dB | 17.46 dB |
+| gain at 920 MHz | 11.96 dB | 9.46 dB | 14.61 dB | 9.26 dB | 14.40 dB |
+| input IP3, 898 and 902 MHz at -50 dBm | -21.3 dBm | -21.5 dBm | -25.9 dBm | -23.6 dBm | -23.9 dBm |
+| growth of the third-order products | 2.95 dB/dB | 2.95 dB/dB | 2.91 dB/dB | 2.94 dB/dB | 2.94 dB/dB |
+| 920 MHz blocker that compresses 900 MHz by 1 dB | -28.6 dBm | -26.9 dBm | -34.3 dBm | -30.1 dBm | -32.0 dBm |
 
-Note that the adjacent channels are only 1.3 to 5.3 dB down, because a 31 MHz bandwidth leaves 880 and 920 MHz close to its edges, and ss_hot trims 7 MHz high.
+Note that the adjacent channels are only 1.5 to 5.1 dB down, because a 32 MHz bandwidth leaves 880 and 920 MHz close to its edges, and ss_hot trims 7 MHz low.
 
 The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws the diode of the array's tail branch in `bisq_bias` twice as wide, which halves every unit tail current. `make fault-model` applies it to a copy in `build/fault_model`, rebuilds the netlists and runs the `ac` and `model` benches there at tt and ff_hot. The trim then runs out of Q code at ff_hot, where the bandwidth row fails, and the model shows the weaker array.
 

@@ -65,7 +65,7 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and of the two codes about 32.4 MHz keep the one whose bandwidth lies nearer it, but never one narrower than 28.3 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
 4. Apply both codes.
 
-The array's lagging admittance pulls the centre down by about 0.57 MHz a Q code, from 916.6 MHz at code 0 to 896.0 MHz at code 36, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.3 MHz and the peak gain by about 0.6 dB. These figures are from the `qcode` run at tt and frequency code 8 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
+The array's lagging admittance pulls the centre down by about 0.68 MHz a Q code, from 918.3 MHz at code 0 to 899.4 MHz at code 28, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.8 MHz and the peak gain by about 0.7 dB. These figures are from the `qcode` run at tt and frequency code 6 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
 
 ### Holding the trim
 
@@ -133,7 +133,7 @@ Extracted and logic figures come from the CI run of `signoff run signoff/bisq.to
 | Worst setup slack, slow and fast, 5 % derate | logic | `flow` | | 4.871 | | ns | at least 0 |
 | Worst hold slack, slow and fast, 5 % derate | logic | `flow` | | 0.214 | | ns | at least 0 |
 
-The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The adjacent channels at 880 and 920 MHz lie only 1.3 to 5.3 dB below the wanted channel, because a 31 MHz bandwidth leaves them close to its edges, and ss_hot trims 7 MHz high. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
+The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The adjacent channels at 880 and 920 MHz lie only 1.5 to 5.1 dB below the wanted channel, because a 32 MHz bandwidth leaves them close to its edges, and ss_hot trims 7 MHz low. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
 
 The trimmed codes at each corner, from the same CI run, are:
 
@@ -159,15 +159,15 @@ The noise figure is nearly flat across the channel. It is highest at the hot cor
 
 ![Output power against input power](datasheet_compression.png)
 
-At tt the gain falls by 1 dB at -28.9 dBm available input, with -5.9 dBm out into 100 ohm, from ten tones between -60 and -20 dBm. The `compression` bench finds -28.8 dBm by bisection.
+At tt the gain falls by 1 dB at -29.5 dBm available input, with -6.5 dBm out into 100 ohm, from ten tones between -60 and -20 dBm. The `compression` bench finds COMPRESSION_TT dBm by bisection.
 
 ![Bandwidth against Q code](datasheet_bandwidth_q.png)
 
-At tt and frequency code 8 the bandwidth falls from 122 MHz at Q code 0 to 32.1 MHz at the trimmed code 36, and the resonance grows from Q code 51.
+At tt and frequency code 6 the bandwidth falls from 121 MHz at Q code 0 to 33.5 MHz at the trimmed code 28, and the resonance grows from Q code 41.
 
 ![Centre frequency against frequency code](datasheet_centre_frequency.png)
 
-Each corner's bank covers 900 MHz with at least three codes to spare on either side. The range is 825 to 1021 MHz at tt.
+Each corner's bank covers 900 MHz with at least three codes to spare on either side. The range is 809 to 990 MHz at tt.
 
 ![Output during a Q code step from 31 to 32](datasheet_codestep.png)
 

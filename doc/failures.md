@@ -107,3 +107,7 @@ The `drift` bench's window_centre_error row (at most 8 MHz over the hold window)
 ## Cell-gate replica's sink short of headroom at the ss crossings
 
 The crossing runs gave the `headroom` bench 0.064 V at ss_cold_plow and 0.051 V at ss_hot_plow, on M7 of `bisq_bias`, the sink of the cell-gate replica. Low passives raise the tail bias's poly-set ceiling, so the unit tails carried 93 uA at ss_hot_plow against 74 uA at ss_hot, and the sink and the hottest tail then shared only about 0.18 V of margin between them. Moving vgc with R2, M6 or a sink fed from vbn only trades one margin for the other. M7 now mirrors a diode of its own, eight times sparser than the sense diode, at the same current, which lowers its Vdsat from 0.096 to 0.058 V, and R2 went from 11.5 to 10.5 um to centre vgc. The same crossings then read 0.136 V and 0.107 V, and the five corners kept every row (scratch runs of the `headroom` bench on the crossing and sign-off configurations). Widening the sense diode and its copies gave more margin but moved the tail current at tt from 61.4 to 57.9 uA, and with it the trim, so it was not kept.
+
+## Held bandwidth under mismatch
+
+The two rows that hold the window under mismatch (ten samples at tt, each trimmed at 27 C and 1.8 V) were added after the review of the changed plan. The first CI run with them gave 36.08 MHz at 47 C in sample 1, against the 36 MHz row, with 32.4 to 35.1 MHz in the other nine samples and 35.49 MHz on the nominal devices. A sample's trim can sit up to half the 2.8 MHz code step above the 32.4 MHz target, and the held bandwidth then rises 2.7 to 3.5 MHz to 47 C, because the tail current rises a little less than the loss. The row is listed in `signoff/pending` with its figure. A trim target near 31.5 MHz would centre the held band between the flatness edge and the row, at some cost in flatness margin at ss_hot, and was not run here.
