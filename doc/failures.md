@@ -102,7 +102,7 @@ The first tail bias rose about 1.8 times from 27 to 85 C, and at 1.62 V and 85 C
 
 ## Held centre error at ss
 
-The `drift` bench's window_centre_error row (at most 8 MHz over the hold window) stays unmet at ss. The trim at 27 C and 1.8 V with ss transistors and high passives lands on frequency code 4 with its peak 8 MHz low, because the bank's step there is about 16 MHz, and the held centre then moves about -3 MHz at 47 C and -2 MHz at 1.71 V. Three designs were run through the bench. The first tail bias on the first tank repair gave 7.5 MHz, the best figure, but it broke the headroom row at the hot corners. The same bias on the final layout, with its wider shifters, gave 9.5 MHz. The clamped tail bias that is built gave 11 MHz, because its larger current at 47 C pulls the centre further down. A trim target of 32 MHz in place of 32.4 MHz left the tt centre error at the cold edge at 9.0 MHz on the stand-in for the repaired wiring. The row is listed in `signoff/pending` with its figure. The review of the changed plan (W2 in the design review) shows that the bank's largest step would have to be 9.5 MHz or less, so the fix lies in a finer, more uniform bank in the drawn core.
+The `drift` bench's window_centre_error row (at most 8 MHz over the hold window) stays unmet at ss. The trim at 27 C and 1.8 V with ss transistors and high passives lands on frequency code 4 with its peak 7.5 MHz low, because the bank's step there is about 16 MHz, and the held centre then moves about -3.5 MHz at 47 C and -1 MHz at 1.71 V. Three designs were run through the bench. The first tail bias on the first tank repair gave 7.5 MHz, the best figure, but it broke the headroom row at the hot corners. The same bias on the final layout, with its wider shifters, gave 9.5 MHz. The clamped tail bias that is built gave 11 MHz, because its larger current at 47 C pulls the centre further down. A trim target of 32 MHz in place of 32.4 MHz left the tt centre error at the cold edge at 9.0 MHz on the stand-in for the repaired wiring. The row is listed in `signoff/pending` with its figure. The review of the changed plan (W2 in the design review) shows that the bank's largest step would have to be 9.5 MHz or less, so the fix lies in a finer, more uniform bank in the drawn core.
 
 ## Cell-gate replica's sink short of headroom at the ss crossings
 
