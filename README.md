@@ -39,38 +39,47 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, trim, the code regis
 
 ## Results
 
-Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the wiring resistance of the tank nets, the capacitance of every net and the fingers merged, is what every bench simulates. The coil, buffer, bias, tail bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The coil's series resistance follows its metal's temperature coefficient at every corner. The figures come from the clean-clone run of `.ci/run` on the final design described under CI, and an earlier whole run of `make signoff` on the same circuit printed the same values. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
+Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the wiring resistance of the tank nets, the capacitance of every net and the fingers merged, is what every bench simulates. The coil, buffer, bias, tail bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The coil's series resistance follows its metal's temperature coefficient at every corner. The figures come from the clean-clone run of `.ci/run` on the final design described under CI. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
 
 | Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain at 900 MHz | ac | at least 10 dB | 16.05 dB | 14.94 dB | 18.38 dB | 14.26 dB | 18.15 dB |
-| -3 dB bandwidth | ac | at most 36 MHz | 32.10 MHz | 31.04 MHz | 30.65 MHz | 31.51 MHz | 30.56 MHz |
-| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 2.16 dB | 2.67 dB | 2.14 dB | 2.28 dB | 1.83 dB |
-| centre error of the trimmed peak | ac | at most 8 MHz | 4.0 MHz | 7.0 MHz | 2.5 MHz | 4.5 MHz | 1.5 MHz |
-| Q codes to the first growing resonance | ac | at least 4 | 15 | 18 | 12 | 17 | 12 |
-| frequency codes in reserve | ac | at least 2 | 7 | 4 | 5 | 4 | 3 |
-| noise figure at 900 MHz | noise | at most 12 dB | 5.24 dB | 6.41 dB | 3.61 dB | 6.91 dB | 3.61 dB |
-| input 1 dB compression | compression | at least -42 dBm | -28.8 dBm | -29.2 dBm | -34.4 dBm | -27.2 dBm | -31.3 dBm |
-| kick decay in 1 us, trimmed code | kick | at least 40 dB | 208 dB | 208 dB | 209 dB | 206 dB | 206 dB |
-| kick decay in 1 us, one code above | kick | at least 40 dB | 209 dB | 208 dB | 209 dB | 207 dB | 206 dB |
-| same-sign kick decay, trimmed code | kick | at least 40 dB | 98.6 dB | 103.8 dB | 97.3 dB | 99.3 dB | 94.4 dB |
-| same-sign kick decay, Q code 0 | kick | at least 40 dB | 100.7 dB | 102.6 dB | 98.8 dB | 102.0 dB | 97.9 dB |
-| gain of a -50 dBm tone, by transient | function | at least 10 dB | 16.01 dB | 14.98 dB | 18.37 dB | 14.22 dB | 18.12 dB |
-| smallest current-source margin | headroom | at least 0.1 V | 0.274 V | 0.155 V | 0.169 V | 0.164 V | 0.289 V |
-| shifter lag at 900 MHz | shifter | at most 14 deg | 11.7 deg | 13.7 deg | 10.9 deg | 13.0 deg | 9.4 deg |
-| total power | power | at most 32 mW at tt | 29.3 mW | | | | |
+| gain at 900 MHz | ac | at least 10 dB | 15.88 dB | 14.57 dB | 17.59 dB | 13.82 dB | 17.47 dB |
+| -3 dB bandwidth | ac | at most 36 MHz | 33.56 MHz | 31.28 MHz | 32.90 MHz | 33.26 MHz | 32.44 MHz |
+| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 1.44 dB | 2.56 dB | 1.98 dB | 2.04 dB | 2.00 dB |
+| centre error of the trimmed peak | ac | at most 8 MHz | 0.5 MHz | 7.0 MHz | 3.0 MHz | 4.0 MHz | 3.0 MHz |
+| Q codes to the first growing resonance | ac | at least 4 | 13 | 15 | 17 | 18 | 18 |
+| first growing Q code | ac | at most 61 | 41 | 52 | 46 | 56 | 49 |
+| frequency codes in reserve | ac | at least 2 | 6 | 3 | 4 | 7 | 5 |
+| coil series resistance | ac | | 11.30 ohm | 13.59 ohm | 8.65 ohm | 13.59 ohm | 8.65 ohm |
+| noise figure at 900 MHz | noise | at most 12 dB | 5.33 dB | 7.04 dB | 3.33 dB | 7.56 dB | 3.39 dB |
+| input 1 dB compression | compression | at least -42 dBm | -29.3 dBm | -28.7 dBm | -34.1 dBm | -31.3 dBm | -31.9 dBm |
+| kick decay in 1 us, trimmed code | kick | at least 40 dB | 204 dB | 207 dB | 211 dB | 201 dB | 208 dB |
+| kick decay in 1 us, one code above | kick | at least 40 dB | 203 dB | 209 dB | 210 dB | 202 dB | 208 dB |
+| same-sign kick decay, trimmed code | kick | at least 40 dB | 105.5 dB | 109.1 dB | 97.6 dB | 104.1 dB | 105.7 dB |
+| same-sign kick decay, Q code 0 | kick | at least 40 dB | 100.2 dB | 102.0 dB | 98.6 dB | 101.5 dB | 97.7 dB |
+| gain of a -50 dBm tone, by transient | function | at least 10 dB | 15.86 dB | 14.59 dB | 17.58 dB | 13.75 dB | 17.47 dB |
+| smallest current-source margin | headroom | at least 0.1 V | 0.237 V | 0.161 V | 0.181 V | 0.113 V | 0.314 V |
+| shifter lag at 900 MHz | shifter | at most 14 deg | 10.7 deg | 12.9 deg | 9.8 deg | 12.0 deg | 8.6 deg |
+| held bandwidth, widest in the window | drift | at most 36 MHz | 35.49 MHz | 33.78 MHz | 33.78 MHz | 34.67 MHz | 34.67 MHz |
+| held flatness, worst in the window | drift | at most 3 dB | 1.95 dB | 2.54 dB | 2.54 dB | 2.19 dB | 2.19 dB |
+| held gain, lowest in the window | drift | at least 10 dB | 14.74 dB | 14.03 dB | 14.03 dB | 14.40 dB | 14.40 dB |
+| held centre error, worst in the window | drift | at most 8 MHz | 4.0 MHz | 11.0 MHz (unmet) | 11.0 MHz (unmet) | 3.5 MHz | 3.5 MHz |
+| held Q margin, lowest in the window | drift | at least 1 | 13 | 12 | 12 | 13 | 13 |
+| tail current's rise from 7 to 47 C at 1.8 V | tailbias | at least 1.62 | 1.638 | 1.655 | 1.655 | 1.629 | 1.629 |
+| merged device's current against its fingers | fingers | at most 0.5 % | 0.005 % | 0.006 % | 0.004 % | 0.007 % | 0.004 % |
+| total power | power | at most 32 mW at tt | 30.1 mW | | | | |
 
-The kick rows under mismatch ran ten samples at tt, each with its own trim, and the worst sample (7) decayed by 207.9 dB at the trimmed code and 208.2 dB one code above. The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 14.26 dB at ff_hot.
+The `drift` bench trims at 27 C and 1.8 V, so the two corners of one process share its figures. The held centre error at ss and the held bandwidth under mismatch are unmet and listed in `signoff/pending`. The kick and held-window rows under mismatch ran ten samples at tt, each with its own trim. The worst sample (2) decayed by 200.1 dB at the trimmed code and 198.1 dB one code above, the held flatness stayed at 2.23 dB or less, and the held bandwidth reached 36.08 MHz at 47 C in sample 1, which misses its 36 MHz row. The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 13.82 dB at ff_hot. The wiring resistance rows are under Tank wiring.
 
 The trim settles on these codes, taken from the same run:
 
 | Corner | Q code | Frequency code | Centre | First growing Q code |
 |---|---|---|---|---|
-| tt (1.8 V, 27 C) | 36 | 8 | 896.0 MHz | 51 |
-| ss_hot (1.62 V, 85 C) | 40 | 4 | 907.0 MHz | 58 |
-| ss_cold (1.62 V, -40 C) | 32 | 5 | 902.5 MHz | 44 |
-| ff_hot (1.62 V, 85 C) | 47 | 11 | 895.5 MHz | none up to 63 |
-| ff_cold (1.98 V, -40 C) | 30 | 12 | 898.5 MHz | 42 |
+| tt (1.8 V, 27 C) | 28 | 6 | 899.5 MHz | 41 |
+| ss_hot (1.62 V, 85 C) | 37 | 3 | 893.0 MHz | 52 |
+| ss_cold (1.62 V, -40 C) | 29 | 4 | 903.0 MHz | 46 |
+| ff_hot (1.62 V, 85 C) | 38 | 8 | 896.0 MHz | 56 |
+| ff_cold (1.98 V, -40 C) | 31 | 10 | 903.0 MHz | 49 |
 
 ### Schematic against extraction
 
@@ -114,20 +123,20 @@ The behavioural model `model/bisq.va` is a Verilog-A module for OpenVAF. `make m
 
 The `model` bench (`benches/model.py`, with its fits in `model/fit.py` and `model/extract.py`) runs at every corner on the extracted core. It finds the trimmed codes with the plain benches' search, then runs AC and .noise of the whole circuit at the trimmed frequency code and at Q codes three below and three above the trimmed one, one AC run at the next frequency code and one with a 200 ohm load. The admittance across the tank at 900 MHz is fitted from these whole-circuit runs, because Q enhancement multiplies any error in the array term by about 3. V_sat comes from 900 MHz tones at -60 dBm, -36 dBm and the fitted model's own 1 dB point, by transient. The model then runs in ngspice in the same fixture at the transistors' trimmed codes, and the bench prints `gain_error_db` (model against transistors at 900 MHz) and `dr_db` (the model's 1 dB compression point over its input-referred noise in 1 MHz, the source's own noise at 290 K included). It writes the fitted parameters to `model_parameters.json` in its run folder, and fails when a simulation fails or a fit is not sound: a unit conductance of the wrong sign, a transconductance that differs by more than 1 % between Q codes, a line through the three codes that misses one by more than a tenth of a unit, a buffer fit that misses the second load by more than 0.2 dB, or a tanh fit that misses a tone's gain drop by more than 0.3 dB.
 
-Every figure in this table is from the Verilog-A model fitted at that corner to the extracted core in the same run (`signoff sim signoff/bisq.toml model --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 --out build/sim_model -j 2`, about 75 s of one CPU a corner). The transistors' 1 dB compression point is the `compression` bench's, under Results.
+Every figure in this table is from the `model` bench of the clean-clone CI run, with the Verilog-A model fitted at that corner to the extracted core in the same run. The bench raises its first tone from -36 dBm in 3 dB steps until the gain drops by 0.1 dB, because in a scratch run of the bench at ss_hot the -36 dBm tone raised the gain by 0.05 dB, which fits no tanh constant. The transistors' 1 dB compression point is the `compression` bench's, under Results.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| model gain error at 900 MHz (limit 1 dB) | 0.007 dB | 0.007 dB | 0.015 dB | 0.006 dB | 0.008 dB |
-| dynamic range in 1 MHz (stretch, at least 64 dB) | 80.5 dB | 77.9 dB | 75.9 dB | 80.5 dB | 79.5 dB |
-| model bandwidth, transistors' | 32.13, 32.10 MHz | 31.08, 31.04 MHz | 30.72, 30.65 MHz | 31.53, 31.51 MHz | 30.59, 30.56 MHz |
-| model noise figure, transistors' | 5.24, 5.24 dB | 6.41, 6.41 dB | 3.61, 3.61 dB | 6.92, 6.91 dB | 3.62, 3.61 dB |
-| model input 1 dB compression | -28.2 dBm | -29.6 dBm | -34.4 dBm | -26.6 dBm | -30.9 dBm |
-| g_unit | 28.5 uS | 23.9 uS | 33.3 uS | 21.3 uS | 34.8 uS |
-| c_unit | 1.77 fF | 1.78 fF | 1.76 fF | 1.56 fF | 1.73 fF |
-| tank loss at Q code 0, coil included | 1.402 mS | 1.345 mS | 1.439 mS | 1.371 mS | 1.407 mS |
-| v_sat | 847 mV | 725 mV | 625 mV | 878 mV | 867 mV |
-| gm_in | 4.27 mS | 3.88 mS | 4.98 mS | 3.73 mS | 4.97 mS |
+| model gain error at 900 MHz (limit 1 dB) | 0.012 dB | 0.012 dB | 0.004 dB | 0.023 dB | 0.006 dB |
+| dynamic range in 1 MHz (stretch, at least 64 dB) | 79.6 dB | 78.9 dB | 76.6 dB | 75.5 dB | 78.7 dB |
+| model bandwidth, transistors' | 33.61, 33.56 MHz | 31.34, 31.28 MHz | 32.92, 32.90 MHz | 33.36, 33.26 MHz | 32.47, 32.44 MHz |
+| model noise figure, transistors' | 5.33, 5.33 dB | 7.05, 7.04 dB | 3.34, 3.33 dB | 7.57, 7.56 dB | 3.40, 3.39 dB |
+| model input 1 dB compression | -29.0 dBm | -28.0 dBm | -34.1 dBm | -30.9 dBm | -31.9 dBm |
+| g_unit | 35.6 uS | 31.2 uS | 26.1 uS | 28.4 uS | 24.1 uS |
+| c_unit | 2.03 fF | 2.43 fF | 1.29 fF | 2.34 fF | 1.19 fF |
+| tank loss at Q code 0, coil included | 1.400 mS | 1.505 mS | 1.161 mS | 1.462 mS | 1.146 mS |
+| v_sat | 794 mV | 723 mV | 474 mV | 528 mV | 617 mV |
+| gm_in | 4.21 mS | 3.82 mS | 4.90 mS | 3.67 mS | 4.93 mS |
 
 The records too long for CI run on the model as fitted by the bench, by `make model-records` (at tt unless you give RECORD_CORNERS, for example `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold`). Each corner's figures, and any failure, are written to `build/model/records/CORNER/records.txt` and gathered in `build/model/records/summary.md`. The two-tone test drives 898 and 902 MHz at -55 and -50 dBm a tone, refers each third-order product (894 and 906 MHz) to the pins by the gain at its own frequency, and keeps the worse side. The blocker at 920 MHz is raised in 1 dB steps against a -60 dBm wanted tone at 900 MHz until the wanted gain falls by 1 dB. The figures below are from the five-corner run, and every record passed.
 
@@ -142,13 +151,14 @@ The records too long for CI run on the model as fitted by the bench, by `make mo
 
 Note that the adjacent channels are only 1.5 to 5.1 dB down, because a 32 MHz bandwidth leaves 880 and 920 MHz close to its edges, and ss_hot trims 7 MHz low.
 
-The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws the diode of the array's tail branch in `bisq_bias` twice as wide, which halves every unit tail current. `make fault-model` applies it to a copy in `build/fault_model`, rebuilds the netlists and runs the `ac` and `model` benches there at tt and ff_hot. The trim then runs out of Q code at ff_hot, where the bandwidth row fails, and the model shows the weaker array.
+The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws the diode of the array's tail branch in `bisq_bias` twice as wide, which halves every unit tail current. `make fault-model` applies it to a copy in `build/fault_model`, rebuilds the netlists and runs the `ac` and `model` benches there at tt and ff_hot. The trim still finds a code inside 36 MHz, but at ff_hot no code up to 63 grows, so the q_threshold row fails, and the model shows the weaker array. The clean figures are from the CI run and the faulted ones from `make fault-model`.
 
 | Figure | clean tt | faulted tt | clean ff_hot | faulted ff_hot |
 |---|---|---|---|---|
-| trimmed Q code | 36 | 53 | 47 | 63 |
-| -3 dB bandwidth (limit 36 MHz) | 32.10 MHz | 30.92 MHz | 31.51 MHz | 37.74 MHz |
-| model.g_unit_us | 28.5 uS | 19.4 uS | 21.3 uS | 14.8 uS |
+| trimmed Q code | 28 | 41 | 38 | 56 |
+| -3 dB bandwidth (limit 36 MHz) | 33.56 MHz | 32.41 MHz | 33.26 MHz | 32.76 MHz |
+| first growing Q code (limit 61) | 41 | 59 | 56 | none up to 63 |
+| model.g_unit_us | 35.6 uS | 24.3 uS | 28.4 uS | 19.4 uS |
 
 ## Code register
 
@@ -259,7 +269,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone, with an empty HOME and `CI=true`, on this 8-core machine took 723 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core, with the `model` bench at five corners and the code register's flow beside it. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, with `signoff/pending` empty and all five planted faults caught.
+`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of the final design, with an empty HOME and `CI=true`, on this 8-core machine took 835 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core, with the `model` and `drift` benches at five corners and the code register's flow beside it. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, where the two unmet rows are the held centre error at ss and the held bandwidth under mismatch, both listed in `signoff/pending`, and all five planted faults were caught.
 
 ## Layout of the repository
 
