@@ -83,26 +83,26 @@ The trim settles on these codes, taken from the same run:
 
 ### Schematic against extraction
 
-The same benches ran on the core's schematic, with no wiring in the core, after the design was final (`signoff sim signoff/bisq.toml ac noise compression power function shifter kick --schematic --samples 0`). The fixed MIM pair is sized for the extracted core, so on the schematic the tank is about 0.3 pF light: the trim sits five codes higher, and at ff_hot and ff_cold the bank runs out of range with the peak 20 and 35 MHz high. That is the post-layout shift in centre frequency, and it is why the schematic alone no longer meets the centre-error row there. The extraction also loads the shifters, whose lag rises by 5 to 6 degrees.
+The `ac`, `noise`, `compression` and `shifter` benches also ran on the core's schematic, with no wiring in the core, after the design was final (`signoff sim signoff/bisq.toml ac noise compression shifter --schematic --samples 0 --out build/schematic_runs`). The fixed MIM pair is sized for the extracted core, so on the schematic the tank is light by the straps' and wiring's capacitance: the trim sits six to seven codes higher, and at ff_hot and ff_cold the bank runs out of range with the peak 13 and 36 MHz off. That is the post-layout shift in centre frequency, and it is why the schematic alone does not meet the centre-error row there. The extraction also loads the shifters, whose lag rises by 4 to 6 degrees.
 
 | Figure | View | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
-| gain at 900 MHz | extracted | 16.05 dB | 14.94 dB | 18.38 dB | 14.26 dB | 18.15 dB |
-| | schematic | 16.64 dB | 15.82 dB | 17.85 dB | 10.75 dB | 10.90 dB |
-| frequency code | extracted | 8 | 4 | 5 | 11 | 12 |
+| gain at 900 MHz | extracted | 15.88 dB | 14.57 dB | 17.59 dB | 13.82 dB | 17.47 dB |
+| | schematic | 16.48 dB | 14.45 dB | 18.01 dB | 12.22 dB | 10.38 dB |
+| frequency code | extracted | 6 | 3 | 4 | 8 | 10 |
 | | schematic | 13 | 9 | 10 | 15 | 15 |
-| centre error | extracted | 4.0 MHz | 7.0 MHz | 2.5 MHz | 4.5 MHz | 1.5 MHz |
-| | schematic | 0.5 MHz | 1.5 MHz | 4.0 MHz | 20.5 MHz | 34.5 MHz |
-| noise figure | extracted | 5.24 dB | 6.41 dB | 3.61 dB | 6.91 dB | 3.61 dB |
-| | schematic | 5.21 dB | 6.56 dB | 3.61 dB | 6.80 dB | 3.38 dB |
-| input 1 dB compression | extracted | -28.8 dBm | -29.2 dBm | -34.4 dBm | -27.2 dBm | -31.3 dBm |
-| | schematic | -31.6 dBm | -31.6 dBm | -34.3 dBm | -23.2 dBm | -22.1 dBm |
-| shifter lag | extracted | 11.7 deg | 13.7 deg | 10.9 deg | 13.0 deg | 9.4 deg |
-| | schematic | 6.6 deg | 8.3 deg | 6.2 deg | 7.4 deg | 4.8 deg |
+| centre error | extracted | 0.5 MHz | 7.0 MHz | 3.0 MHz | 4.0 MHz | 3.0 MHz |
+| | schematic | 0.5 MHz | 5.0 MHz | 0.5 MHz | 13.0 MHz | 36.0 MHz |
+| noise figure | extracted | 5.33 dB | 7.04 dB | 3.33 dB | 7.56 dB | 3.39 dB |
+| | schematic | 5.30 dB | 6.99 dB | 3.36 dB | 7.33 dB | 3.24 dB |
+| input 1 dB compression | extracted | -29.3 dBm | -28.7 dBm | -34.1 dBm | -31.3 dBm | -31.9 dBm |
+| | schematic | -31.1 dBm | -29.7 dBm | -36.1 dBm | -28.7 dBm | -22.3 dBm |
+| shifter lag | extracted | 10.7 deg | 12.9 deg | 9.8 deg | 12.0 deg | 8.6 deg |
+| | schematic | 5.6 deg | 7.4 deg | 5.2 deg | 6.4 deg | 4.1 deg |
 
-Where the trim holds on both views (tt, ss_hot, ss_cold), extraction moves the gain by -0.9 to +0.5 dB.
+Where the trim holds on both views (tt, ss_hot, ss_cold), extraction moves the gain by -0.6 to +0.1 dB.
 
-The model's rows are under Model below, and the code register `bisq_ctrl`, its frame and its timing are described in `rtl/bisq_ctrl.md`. BISQ has no feedback amplifier and no self-biased block, because every bias comes from the external 50 uA reference, so the stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
+The model's rows are under Model below, and the code register `bisq_ctrl`, its frame and its timing are described in `rtl/bisq_ctrl.md`. BISQ has no feedback amplifier, and its one added bias block, `bisq_tailbias`, runs from the mirror that the external 50 uA reference feeds, so no block is self-biased and none needs a start-up check. The stability runs are the `kick` bench's differential and same-sign kicks and the `ac` bench's Q margin.
 
 ## Model
 
