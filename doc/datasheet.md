@@ -1,6 +1,6 @@
 # BISQ datasheet
 
-BISQ is a 900 MHz bandpass front end for a sub-GHz receiver on SKY130. It selects one 20 MHz channel ahead of the mixer, where a receiver would otherwise use an off-chip SAW filter, with a loaded bandwidth of about 31 MHz (3.5 %) and a noise figure of 3.6 to 6.9 dB over the corners. A PFET common-source pair drives a centre-tapped 16 nH coil of Q 8. A binary-weighted array of 63 unit cells, each a cross-coupled PFET pair at moderate overdrive, cancels most of the tank's loss, a 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. The code register `bisq_ctrl` loads both codes over a three-wire serial port.
+BISQ is a 900 MHz bandpass front end for a sub-GHz receiver on SKY130. It selects one 20 MHz channel ahead of the mixer, where a receiver would otherwise use an off-chip SAW filter, with a loaded bandwidth of 31 to 34 MHz (3.5 to 3.7 %) and a noise figure of 3.3 to 7.6 dB over the corners. A PFET common-source pair drives a centre-tapped 16 nH coil of Q 8. A binary-weighted array of 63 unit cells, each a cross-coupled PFET pair at moderate overdrive, cancels most of the tank's loss, a 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. The code register `bisq_ctrl` loads both codes over a three-wire serial port.
 
 Every figure in this datasheet names its source. *Extracted* figures come from the drawn core's extraction, with the wiring resistance of the tank nets and the capacitance of every net, simulated with the coil, buffer, bias, tail bias and centre-tap damping from their schematics. *Model* figures come from the Verilog-A model, fitted at each corner to runs of the extracted circuit. *Logic* figures come from the code register's testbenches and its OpenROAD flow.
 
@@ -104,46 +104,56 @@ Extracted and logic figures come from the CI run of `signoff run signoff/bisq.to
 
 | Parameter | Source | Bench | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|---|
-| Gain at 900 MHz | extracted | `ac` | 14.26 | 16.05 | 18.38 | dB | at least 10 |
-| -3 dB bandwidth | extracted | `ac` | 30.56 | 32.10 | 32.10 | MHz | at most 36 |
-| Gain at 890 and 910 MHz against 900 MHz | extracted | `ac` | 1.83 | 2.16 | 2.67 | dB | at most 3 |
-| Trimmed peak from 900 MHz | extracted | `ac` | 1.5 | 4.0 | 7.0 | MHz | at most 8 |
-| Noise figure at 900 MHz | extracted | `noise` | 3.61 | 5.24 | 6.91 | dB | at most 12 |
-| Input 1 dB compression | extracted | `compression` | -34.4 | -28.8 | -27.2 | dBm | at least -42 |
-| Gain of a -50 dBm tone, by transient | extracted | `function` | 14.22 | 16.01 | 18.37 | dB | at least 10 |
-| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 205.8 | 208.3 | 209.0 | dB | at least 40 |
-| Kick decay in 1 us, one Q code above | extracted | `kick` | 206.1 | 208.6 | 209.4 | dB | at least 40 |
-| Same-sign kick decay in 1 us, trimmed Q code | extracted | `kick` | 94.4 | 98.6 | 103.8 | dB | at least 40 |
-| Q codes from the trim to the first growing resonance | extracted | `ac` | 12 | 15 | 18 | codes | at least 4 |
-| Frequency codes in reserve | extracted | `ac` | 3 | 7 | 7 | codes | at least 2 |
-| Smallest current-source margin | extracted | `headroom` | 0.155 | 0.274 | 0.289 | V | at least 0.1 |
-| Shifter lag at 900 MHz | extracted | `shifter` | 9.4 | 11.7 | 13.7 | deg | at most 14 |
-| Total power at tt | extracted | `power` | | 29.3 | | mW | at most 32 |
-| Power without the output buffer, at tt | extracted | `power` | | 14.5 | | mW | |
-| Model gain error at 900 MHz | model | `model` | 0.006 | 0.007 | 0.015 | dB | at most 1 |
-| Dynamic range in 1 MHz | model | `model` | 75.9 | 80.5 | 80.5 | dB | at least 64 (stretch) |
-| Input 1 dB compression | model | `model` | -34.4 | -28.2 | -26.6 | dBm | |
-| Input IP3, tones at 898 and 902 MHz | model | records | -26.1 | -21.0 | -19.6 | dBm | |
-| Gain at 880 MHz | model | records | 9.60 | 13.29 | 14.16 | dB | |
-| Gain at 920 MHz | model | records | 9.36 | 11.30 | 14.97 | dB | |
-| 920 MHz blocker that compresses 900 MHz by 1 dB | model | records | -34.2 | -27.2 | -25.5 | dBm | |
+| Gain at 900 MHz | extracted | `ac` | 13.82 | 15.88 | 17.59 | dB | at least 10 |
+| -3 dB bandwidth | extracted | `ac` | 31.28 | 33.56 | 33.56 | MHz | at most 36 |
+| Gain at 890 and 910 MHz against 900 MHz | extracted | `ac` | 1.44 | 1.44 | 2.56 | dB | at most 3 |
+| Trimmed peak from 900 MHz | extracted | `ac` | 0.5 | 0.5 | 7.0 | MHz | at most 8 |
+| Noise figure at 900 MHz | extracted | `noise` | 3.33 | 5.33 | 7.56 | dB | at most 12 |
+| Input 1 dB compression | extracted | `compression` | -34.1 | -29.3 | -28.7 | dBm | at least -42 |
+| Gain of a -50 dBm tone, by transient | extracted | `function` | 13.75 | 15.86 | 17.58 | dB | at least 10 |
+| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 201.3 | 203.6 | 210.8 | dB | at least 40 |
+| Kick decay in 1 us, one Q code above | extracted | `kick` | 202.4 | 203.3 | 209.7 | dB | at least 40 |
+| Same-sign kick decay in 1 us, trimmed Q code | extracted | `kick` | 97.6 | 105.5 | 109.1 | dB | at least 40 |
+| Q codes from the trim to the first growing resonance | extracted | `ac` | 13 | 13 | 18 | codes | at least 4 |
+| First growing Q code | extracted | `ac` | 41 | 41 | 56 | | at most 61 |
+| Frequency codes in reserve | extracted | `ac` | 3 | 6 | 7 | codes | at least 2 |
+| Smallest current-source margin | extracted | `headroom` | 0.113 | 0.237 | 0.314 | V | at least 0.1 |
+| Shifter lag at 900 MHz | extracted | `shifter` | 8.6 | 10.7 | 12.9 | deg | at most 14 |
+| Held bandwidth over the hold window | extracted | `drift` | 33.78 | 35.49 | 35.49 | MHz | at most 36 |
+| Held flatness over the hold window | extracted | `drift` | 1.95 | 1.95 | 2.54 | dB | at most 3 |
+| Held gain over the hold window | extracted | `drift` | 14.03 | 14.74 | 14.74 | dB | at least 10 |
+| Held centre error over the hold window | extracted | `drift` | 3.5 | 4.0 | 11.0 | MHz | at most 8 (unmet at ss) |
+| Held Q margin over the hold window | extracted | `drift` | 12 | 13 | 13 | codes | at least 1 |
+| Wiring resistance, coil port to fixed MIM pair | extracted | `tank_resistance` | | 0.100 | | ohm | at most 0.5 |
+| Wiring resistance, coil port to a bank bit's plates | extracted | `tank_resistance` | | 0.077 | | ohm | at most 0.5 |
+| Wiring resistance, coil port to the array's strap | extracted | `tank_resistance` | | 0.271 | | ohm | at most 1 |
+| Coil series resistance, model with coil_tc | extracted | `ac` | 8.65 | 11.30 | 13.59 | ohm | |
+| Total power at tt | extracted | `power` | | 30.1 | | mW | at most 32 |
+| Power without the output buffer, at tt | extracted | `power` | | 15.2 | | mW | |
+| Model gain error at 900 MHz | model | `model` | 0.004 | 0.012 | 0.023 | dB | at most 1 |
+| Dynamic range in 1 MHz | model | `model` | 75.5 | 79.6 | 79.6 | dB | at least 64 (stretch) |
+| Input 1 dB compression | model | `model` | -34.1 | -29.0 | -28.0 | dBm | |
+| Input IP3, tones at 898 and 902 MHz | model | records | -25.9 | -21.3 | -21.3 | dBm | |
+| Gain at 880 MHz | model | records | 11.15 | 12.16 | 13.10 | dB | |
+| Gain at 920 MHz | model | records | 9.26 | 11.96 | 14.61 | dB | |
+| 920 MHz blocker that compresses 900 MHz by 1 dB | model | records | -34.3 | -28.6 | -26.9 | dBm | |
 | Code register testbench failures | logic | `logic` | | 0 | | | at most 0 |
 | Unknown outputs after reset | logic | `logic` | | 0 | | | at most 0 |
 | Routing and antenna violations | logic | `flow` | | 0 | | | at most 0 |
 | Worst setup slack, slow and fast, 5 % derate | logic | `flow` | | 4.871 | | ns | at least 0 |
 | Worst hold slack, slow and fast, 5 % derate | logic | `flow` | | 0.214 | | ns | at least 0 |
 
-The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The adjacent channels at 880 and 920 MHz lie only 1.5 to 5.1 dB below the wanted channel, because a 32 MHz bandwidth leaves them close to its edges, and ss_hot trims 7 MHz low. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
+The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The held figures come from the `drift` bench, which trims at 27 C and 1.8 V and holds the codes at 7 and 47 C and at 1.71 and 1.89 V, and the held centre error at ss is unmet (see Holding the trim). The adjacent channels at 880 and 920 MHz lie only 1.5 to 5.1 dB below the wanted channel, because a 32 MHz bandwidth leaves them close to its edges, and ss_hot trims 7 MHz low. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
 
 The trimmed codes at each corner, from the same CI run, are:
 
 | Corner | Q code | Frequency code | Centre |
 |---|---|---|---|
-| tt | 36 | 8 | 896.0 MHz |
-| ss_hot | 40 | 4 | 907.0 MHz |
-| ss_cold | 32 | 5 | 902.5 MHz |
-| ff_hot | 47 | 11 | 895.5 MHz |
-| ff_cold | 30 | 12 | 898.5 MHz |
+| tt | 28 | 6 | 899.5 MHz |
+| ss_hot | 37 | 3 | 893.0 MHz |
+| ss_cold | 29 | 4 | 903.0 MHz |
+| ff_hot | 38 | 8 | 896.0 MHz |
+| ff_cold | 31 | 10 | 903.0 MHz |
 
 ## Typical curves
 
@@ -177,7 +187,7 @@ The Q code step is described under Code register.
 
 `model/bisq.va` is a Verilog-A model of the whole front end for OpenVAF, which ngspice loads as an OSDI device after `make model`. It holds the input transconductance, the coil with its series loss, the tank capacitance of the frequency code, the array as the Q code times a negative unit conductance and a unit capacitance with tanh compression, the buffer's transconductance and output admittance, and white noise on the input and the tank. Its parameters are fitted at each corner by the `model` bench from AC, .noise and transient runs of the whole extracted circuit at the trimmed codes and at Q codes three either side, and the README's Model section lists them. Use the model for system simulations and for records that are too long for transistors, at the corner whose fit you take from `model_parameters.json` in the bench's run folder.
 
-At tt the fit gives a unit conductance of 28.5 uS and a unit capacitance of 1.77 fF. The tank loses 1.40 mS at Q code 0, coil included, and the trimmed array (code 36) cancels 1.03 mS of it.
+In the CI run's fit at tt, a unit conductance is 35.6 uS and a unit capacitance 2.03 fF. The tank loses 1.40 mS at Q code 0, coil included, and the trimmed array (code 28) cancels 1.00 mS of it. The fit takes the coil's series resistance at the corner's temperature.
 
 ## Dynamic range and figure of merit
 
@@ -185,25 +195,25 @@ The reference paper for this design is "Dynamic Range of On-Chip RF Bandpass Fil
 
 | Figure | Reference paper, measured | BISQ at tt |
 |---|---|---|
-| Centre frequency | 900 MHz | 900 MHz |
-| -3 dB bandwidth | 20 MHz | 32.1 MHz |
-| Gain | 11 dB | 16.1 dB |
-| Noise figure | 21 dB | 5.2 dB |
-| Dynamic range in 1 MHz | 78 dB | 80.5 dB (model) |
-| Dynamic range in 1 Hz | 137 dB Hz | 140.5 dB Hz (model) |
-| DC power, output buffer excluded | 39 mW | 14.5 mW |
-| Figure of merit | 121 dB Hz/mW | 128.9 dB Hz/mW |
+| Centre frequency | 900 MHz | 899.5 MHz |
+| -3 dB bandwidth | 20 MHz | 33.6 MHz |
+| Gain | 11 dB | 15.9 dB |
+| Noise figure | 21 dB | 5.3 dB |
+| Dynamic range in 1 MHz | 78 dB | 79.6 dB (model) |
+| Dynamic range in 1 Hz | 137 dB Hz | 139.6 dB Hz (model) |
+| DC power, output buffer excluded | 39 mW | 15.2 mW |
+| Figure of merit | 121 dB Hz/mW | 127.8 dB Hz/mW |
 
-The paper takes its dynamic range at the output, as the 1 dB compressed output power over the output noise floor, and BISQ takes it at the input, as the input 1 dB point over the input-referred noise. At the 1 dB point the output is 1 dB short of the linear gain, so an output-referred figure would read about 1 dB lower. The lowest dynamic range over the corners is 75.9 dB, at ss_cold, where the array compresses first. BISQ's noise figure is 16 dB lower than the paper's, which the PFET input pair and cells at moderate overdrive give. Its input compression point is lower too, -28.8 dBm at tt against about -15 dBm for the paper's design (from the paper's output compression point of -5.5 dBm and its 11 dB of gain), because BISQ has 5 dB more gain and runs from 1.8 V instead of 3 V. The dynamic range therefore gains only 2.5 dB in 1 MHz (3.5 dB in 1 Hz, where the paper corrects for its analyser's noise bandwidth), and the figure of merit gains 8 dB, mostly from the lower power.
+The paper takes its dynamic range at the output, as the 1 dB compressed output power over the output noise floor, and BISQ takes it at the input, as the input 1 dB point over the input-referred noise. At the 1 dB point the output is 1 dB short of the linear gain, so an output-referred figure would read about 1 dB lower. The lowest dynamic range over the corners is 75.5 dB, at ff_hot. BISQ's noise figure is 16 dB lower than the paper's, which the PFET input pair and cells at moderate overdrive give. Its input compression point is lower too, -29.3 dBm at tt against about -15 dBm for the paper's design (from the paper's output compression point of -5.5 dBm and its 11 dB of gain), because BISQ has 5 dB more gain and runs from 1.8 V instead of 3 V. The dynamic range therefore gains only 1.6 dB in 1 MHz (2.6 dB in 1 Hz, where the paper corrects for its analyser's noise bandwidth), and the figure of merit gains 6.8 dB, mostly from the lower power.
 
 ## Crossings and mismatch
 
-The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at three crossings where the passives move against the transistors (ss_cold with low passives, ff_cold with high passives, ss_hot with low passives), and every row held there. The tightest crossing was ss_hot with low passives, with 0.150 V of current-source margin and 13.3 degrees of shifter lag. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 94 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs.
+The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at four crossings where the passives move against the transistors (ss_cold and ss_hot with low passives, ff_cold and ff_hot with high passives), and every row held there. The tightest crossings were ss_hot with low passives, with 0.107 V of current-source margin, and ff_hot with high passives, whose first growing Q code is 60. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 97 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs.
 
-The kick rows also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. The worst sample decayed by 207.9 dB at the trimmed code and 208.2 dB one code above, against the 40 dB limit (CI run of `signoff run signoff/bisq.toml`). The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (12 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
+The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. The worst sample decayed by 200.1 dB at the trimmed code and 198.1 dB one code above, against the 40 dB limit, and the held flatness stayed at 2.23 dB or less. The held bandwidth reached 36.08 MHz at 47 C in one sample, against the 36 MHz row, which is listed as unmet in `signoff/pending` (CI run of `signoff run signoff/bisq.toml`). The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (13 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
 
 ## Layout
 
 ![The drawn BISQ core](bisq_core_layout.png)
 
-The core measures 255 um by 162 um and holds the input pair, the level shifters, the negative-gm array and the capacitor bank. It is DRC clean in Magic and in the PDK's KLayout deck and matches its schematic in netgen (`signoff run signoff/bisq_core.toml`). The coil stays outside the core as a lumped model. The picture is made by `make layout-png`.
+The core measures 255 um by 162 um (the GDS's bounding box) and holds the input pair, the level shifters, the negative-gm array and the capacitor bank. The coil connects at tank_p and tank_n, which are labelled on metal5 over the capacitor bank, so that the tank's current reaches its capacitors through 0.1 ohm or less a side. It is DRC clean in Magic and in the PDK's KLayout deck and matches its schematic in netgen (`signoff run signoff/bisq_core.toml`). The coil stays outside the core as a lumped model. The picture is made by `make layout-png`.
