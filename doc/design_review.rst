@@ -196,9 +196,10 @@ that covers it now.
      - The array's tails are fed by ``bisq_tailbias``, whose current rises about 1.2 % a
        kelvin near 27 C up to a ceiling and falls with the supply, and the trim aims at the
        middle of the bandwidth window (32.4 MHz). Held over 7 to 47 C and 1.71 to 1.89 V,
-       the bandwidth stays inside 36 MHz at every corner. The held centre error at ss is
-       not met (see the pending list), because the bank's step there leaves the trim itself
-       8 MHz off.
+       the bandwidth stays at 35.49 MHz or less at every corner in the CI run. The held
+       centre error at ss is not met (11 MHz), because the bank's step there leaves the
+       trim itself 7.5 MHz off, and one mismatch sample of ten held 36.08 MHz at 47 C.
+       Both are in ``signoff/pending``.
      - ``drift`` (rows ``window_bandwidth``, ``window_flatness``, ``window_gain``,
        ``window_centre_error``, ``window_q_margin``) and ``tailbias`` at every corner
    * - H2

@@ -94,7 +94,7 @@ With codes trimmed at 27 C and 1.8 V and then held, the first tank-repair runs g
 
 ## Tail headroom at the hot corners
 
-The first tail bias rose about 1.8 times from 27 to 85 C, and at 1.62 V and 85 C the tail's Vdsat, the cell's Vsg and the gate replica's sink no longer fitted the supply, so the `headroom` bench read -0.113 V at ss_hot and -0.193 V at ff_hot. A wider sink with a stronger replica (0.040 V), lower unit currents (the first growing code rose to 64 at ff_hot) and a raised cell-gate bias (0.013 V) each fell short. A ceiling built of mirrors, which takes the smaller of the rising current and a current from the supply sense, with the gate replica's sink fed from the same sense, met the headroom row at every corner (0.114 V at ss_hot), while the first growing code stays at 56 or below. A ceiling made of two NMOS devices in series was tried first and behaved as a source follower, which cut the current at 27 C from 90 to about 66 uA before it clipped anything.
+The first tail bias rose about 1.8 times from 27 to 85 C, and at 1.62 V and 85 C the tail's Vdsat, the cell's Vsg and the gate replica's sink no longer fitted the supply, so the `headroom` bench read -0.113 V at ss_hot and -0.193 V at ff_hot. A wider sink with a stronger replica (0.040 V), lower unit currents (the first growing code rose to 64 at ff_hot) and a raised cell-gate bias (0.013 V) each fell short. A ceiling built of mirrors, which takes the smaller of the rising current and a current from the supply sense, with the gate replica's sink fed from the same sense, met the headroom row at every corner (0.114 V at ss_hot in a scratch run), while the first growing code stays at 56 or below. After the replica sink's change below, the CI run gives 0.113 V at ff_hot as the smallest margin. A ceiling made of two NMOS devices in series was tried first and behaved as a source follower, which cut the current at 27 C from 90 to about 66 uA before it clipped anything.
 
 ## Planted tail fault no longer caught by the bandwidth row
 
