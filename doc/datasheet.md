@@ -94,7 +94,7 @@ You load both codes with one frame. Pull csn low, send q[5:0] and then f[3:0], e
 
 Reset sets q to 0, so the filter cannot oscillate at power-up, and f to 8, the middle of the bank. A reset during a frame clears the bit count, so that frame is applied only if exactly ten bits follow the release of rst_n.
 
-A Q code step passes through the array while the tails switch. A step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 2.9 dB, which returns within 0.5 dB of its earlier level in 18 ns and within 0.5 dB of its final level in 42 ns (the code-step curve below, at tt). Step the Q code while no wanted signal is present, or in small steps.
+A Q code step passes through the array while the tails switch. A step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs`). Step the Q code while no wanted signal is present, or in small steps.
 
 ## Electrical characteristics
 

@@ -26,7 +26,7 @@ Drawn as 63 separate unit cells with their own switches, the array made a 100 ns
 
 ## Gain dip of 5.5 dB on a Q code step
 
-A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source in a scratch copy left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gave a dip of 0.8 dB that settled within 0.5 dB in 14 ns on the first cut. The same step on the final extracted core, in the datasheet's `codestep` run at tt (`make datasheet-runs`), drops the output by 2.9 dB and returns within 0.5 dB of its earlier level in 18 ns. The larger dip follows the larger tail currents of the final design, and it was not reduced further, because the specification holds no row on a code step.
+A step of the Q code from 31 to 32 while receiving a -50 dBm tone dropped the output by 5.5 dB for about 60 ns (`codestep` run at tt). The bias line vbq moved only 7 mV, and holding it with an ideal source in a scratch copy left the dip unchanged. The cause was the switching order. Cells 0 to 4 turned off within 2 ns, while the MSB tail gate slewed from vdd to vbq through a minimum-size transmission gate and took about 50 ns. The transmission gate and the pull-up of every cell are now scaled with its weight, and the same run gave a dip of 0.8 dB that settled within 0.5 dB in 14 ns on the first cut. The same step on the final extracted core, in the datasheet's `codestep` run at tt (`make datasheet-runs`), drops the output by 2.9 dB and returns within 0.5 dB of its earlier level in 18 ns. On the repaired core, whose unit tails carry about 60 uA at 27 C, the same run gives 3.9 dB and 28 ns. The larger dip follows the larger tail currents, and it was not reduced further, because the specification holds no row on a code step.
 
 ## Same-sign kick read low with a coupled coil
 
