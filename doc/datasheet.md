@@ -54,7 +54,7 @@ The code register has its own pins:
 
 ## Operation
 
-The source is a 200 ohm differential antenna path, AC-coupled to the input gates. The tank nodes sit about 0.16 V above vss (0.159 V in a scratch transient of the extracted core at tt, read from its waveform), because the coil's centre tap returns the tank current through 40 ohm, so every device that touches the tank is a PFET. The 40 ohm resistor damps the common mode of the tank, which the differential signal never sees. The negative-gm cells are driven through source-follower level shifters and MIM coupling capacitors, which keeps their tails in saturation at 1.62 V. Each unit of the Q code adds a cell tail of about 60 uA at 27 C, which rises with temperature to a ceiling (see Holding the trim).
+The source is a 200 ohm differential antenna path, AC-coupled to the input gates. The tank nodes sit about 0.17 V above vss (0.167 V in a scratch operating point of the extracted circuit at tt and its trimmed codes), because the coil's centre tap returns the tank current through 40 ohm, so every device that touches the tank is a PFET. The 40 ohm resistor damps the common mode of the tank, which the differential signal never sees. The negative-gm cells are driven through source-follower level shifters and MIM coupling capacitors, which keeps their tails in saturation at 1.62 V. Each unit of the Q code adds a cell tail of about 60 uA at 27 C, which rises with temperature to a ceiling (see Holding the trim).
 
 ### Trim
 
