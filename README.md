@@ -238,6 +238,8 @@ POINT is `cold` (7 C), `hot` (47 C), `low` (1.71 V), `high` (1.89 V), `trim` (27
 | window_gain | drift.window_gain_db | at least 10 dB |
 | window_centre_error | drift.window_centre_error_mhz | at most 8 MHz |
 | window_q_margin | drift.window_q_margin_codes | at least 1 |
+| window_bandwidth_mismatch | drift.window_bw_mhz, ten mismatch samples at tt | at most 36 MHz |
+| window_flatness_mismatch | drift.window_flatness_db, ten mismatch samples at tt | at most 3 dB |
 | q_threshold | ac.q_unstable | at most 61, so that calibration can count two codes above the threshold |
 
 `make drift` runs the bench at all five corners into `build/drift`. A bandwidth is signed by the same phase test that the margin search uses, because an AC analysis shows a growing resonance with the same magnitude as a decaying one.
