@@ -54,6 +54,11 @@ xcell5_ref cell5_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + @m.xcell4_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xcell5_ref.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vdsat]
++ v(xdut.xbias.sense_copy) v(xdut.xbias.vsink) v(xdut.xtailbias.vflat) v(xdut.xtailbias.vdiv)
++ v(xdut.xtailbias.rise) v(xdut.vbt)
++ @m.xdut.xbias.xm10.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtailbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xtailbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtailbias.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtailbias.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 .control
 .include trim.ctl
@@ -76,6 +81,12 @@ let h_cell5_m = vddc - v(xdut.xcore.xcell5_tail) - @m.xcell5_ref.msky130_fd_pr__
 let h_bias5_m = v(xdut.vbq) - @m.xdut.xbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let h_bias7_m = v(xdut.vgc) - @m.xdut.xbias.xm7.msky130_fd_pr__nfet_01v8[vdsat]
 let h_bias9_m = v(xdut.vgi) - @m.xdut.xbias.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+let h_bias10_m = v(xdut.xbias.sense_copy) - @m.xdut.xbias.xm10.msky130_fd_pr__nfet_01v8[vdsat]
+let h_bias12_m = vddc - v(xdut.xbias.vsink) - @m.xdut.xbias.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_tail1_m = vddc - v(xdut.xtailbias.vflat) - @m.xdut.xtailbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_tail4_m = v(xdut.xtailbias.vdiv) - @m.xdut.xtailbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+let h_tail5_m = v(xdut.xtailbias.rise) - @m.xdut.xtailbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let h_tail10_m = vddc - v(xdut.vbt) - @m.xdut.xtailbias.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * average each margin after settling, from -1 V so that a failed measure fails the row
 let h_input = -1
@@ -106,6 +117,22 @@ let h_bias7 = -1
 meas tran h_bias7 avg h_bias7_m from=80n to=100n
 let h_bias9 = -1
 meas tran h_bias9 avg h_bias9_m from=80n to=100n
+
+* current sources of the tail bias and the replica's sink chain
+* The clamp's comparator (xm7, xm8, xm9 and xm11 of bisq_tailbias) leaves one side in triode
+* below the ceiling by design, so it is not a current source here.
+let h_bias10 = -1
+meas tran h_bias10 avg h_bias10_m from=80n to=100n
+let h_bias12 = -1
+meas tran h_bias12 avg h_bias12_m from=80n to=100n
+let h_tail1 = -1
+meas tran h_tail1 avg h_tail1_m from=80n to=100n
+let h_tail4 = -1
+meas tran h_tail4 avg h_tail4_m from=80n to=100n
+let h_tail5 = -1
+meas tran h_tail5 avg h_tail5_m from=80n to=100n
+let h_tail10 = -1
+meas tran h_tail10 avg h_tail10_m from=80n to=100n
 
 * check that every sensed core net is driven
 * A net name that the extraction lacks would leave its sense buffer on a floating node near
@@ -161,6 +188,30 @@ end
 if h_bias9 < h_min
   let h_min = h_bias9
   set h_limit = xdut.xbias.xm9
+end
+if h_bias10 < h_min
+  let h_min = h_bias10
+  set h_limit = xdut.xbias.xm10
+end
+if h_bias12 < h_min
+  let h_min = h_bias12
+  set h_limit = xdut.xbias.xm12
+end
+if h_tail1 < h_min
+  let h_min = h_tail1
+  set h_limit = xdut.xtailbias.xm1
+end
+if h_tail4 < h_min
+  let h_min = h_tail4
+  set h_limit = xdut.xtailbias.xm4
+end
+if h_tail5 < h_min
+  let h_min = h_tail5
+  set h_limit = xdut.xtailbias.xm5
+end
+if h_tail10 < h_min
+  let h_min = h_tail10
+  set h_limit = xdut.xtailbias.xm10
 end
 
 * count only the cell tails that the trimmed code turns on

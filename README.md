@@ -204,13 +204,15 @@ About 1 mA peak circulates between the coil and the tank capacitors for each 100
 
 The `tank_resistance` bench reads that extraction and prints, for each coil port, the loss-equivalent resistance to each group of tank capacitors: the power lost in the wiring over the square of the current, with the current shared over the capacitors by their area (and over the array's drains by their width). It also prints the worst single point of each group. For the array it splits the figure into the strap and the fingers' own drain contacts, which it finds by joining every other node of the net to the port.
 
+The values are from the clean-clone CI run.
+
 | Row | Figure | Limit | Value |
 |---|---|---|---|
 | tank_fixed_resistance | `r_fixed_ohm`, port to the fixed MIM pair, worse side | at most 0.5 ohm | 0.100 ohm |
 | tank_bank_resistance | `r_bank_ohm`, port to each bank bit's plates, worst bit and side | at most 0.5 ohm | 0.077 ohm |
 | tank_array_resistance | `r_array_strap_ohm`, port to the array's strap, worse side | at most 1 ohm | 0.271 ohm |
 
-The first drawn core had 26.4 to 29.6 ohm a side here and no passband at all once this resistance was simulated (see the design review, L1). The array's fingers add 3.4 ohm a side of their own contacts (`r_array_drains_ohm` is 3.67 ohm), which no wiring can remove, and the array carries little of the tank's current.
+The same bench on the first drawn core's extraction gave 26.4 to 29.6 ohm a side, and that core's `ac` run found no passband at all once this resistance was simulated (see the design review, L1). The array's fingers add 3.4 ohm a side of their own contacts (`r_array_drains_ohm` is 3.67 ohm), which no wiring can remove, and the array carries little of the tank's current.
 
 The `fingers` bench checks the merge. At each corner it takes the operating point of the whole circuit, with every code bit set, once on the merged extraction and once on the reduced extraction with every finger drawn, and prints the largest error of a merged device's current against the sum of its fingers (`current_error_pct`, row `finger_merge` at most 0.5 %). Every configuration sets ngspice's `wnflag=1`, so that a device written with nf is modelled as its fingers. The kit's corner shift of threshold scales with an instance's own width, so a merged device is written as m copies of one finger, with mult for its mismatch area.
 
@@ -246,9 +248,9 @@ POINT is `cold` (7 C), `hot` (47 C), `low` (1.71 V), `high` (1.89 V), `trim` (27
 
 ### Array tail bias
 
-The tank's loss follows the coil's metal (3.5e-3 a kelvin, `coil_tc` in `spice/bisq_coil.spice`), while a cell's conductance at a constant tail current falls as the temperature rises. The array's tails are therefore biased by `bisq_tailbias`. A 12/0.5 PMOS from vbp holds an 8/2 NMOS diode near its zero-temperature-coefficient point, two poly resistors divide that voltage to about 0.6 V, and a 48/2 NMOS biased there carries a current that rises about 1.2 % a kelvin near 27 C. A supply sense (60 um of poly into a 60/2 NMOS diode) pulls the divider down, so the current falls about 5 % for each 0.1 V of supply, which cancels the core's own rise of Q with the supply. A clamp built of mirrors passes the smaller of the rising current and a ceiling taken from the supply sense, so the current stops rising near 75 C at 1.8 V and near 47 C at 1.62 V, where the tails would otherwise leave saturation. In `bisq_bias`, an L 2 NMOS sink on vbt draws the array's tail master, and the cell-gate replica's sink is fed from the same supply sense. The block runs from vbp, so it needs no start-up of its own.
+The tank's loss follows the coil's metal (3.5e-3 a kelvin, `coil_tc` in `spice/bisq_coil.spice`), while a cell's conductance at a constant tail current falls as the temperature rises. The array's tails are therefore biased by `bisq_tailbias`. A 12/0.5 PMOS from vbp holds an 8/2 NMOS diode near its zero-temperature-coefficient point, two poly resistors divide that voltage to about 0.6 V, and a 48/2 NMOS biased there carries a current that rises about 1.2 % a kelvin near 27 C (scratch operating points of the two bias blocks at tt, as are the other slopes in this paragraph). A supply sense (60 um of poly into a 60/2 NMOS diode) pulls the divider down, so the current falls about 5 % for each 0.1 V of supply, which cancels the core's own rise of Q with the supply. A clamp built of mirrors passes the smaller of the rising current and a ceiling taken from the supply sense, so the current stops rising near 75 C at 1.8 V and near 47 C at 1.62 V, where the tails would otherwise leave saturation. In `bisq_bias`, an L 2 NMOS sink on vbt draws the array's tail master, and the cell-gate replica's sink is fed from the same supply sense. The block runs from vbp, so it needs no start-up of its own.
 
-The `tailbias` bench runs the block alone into a copy of the sink at 7, 27 and 47 C and prints `rise_ratio`, the sink's current at 47 C over that at 7 C, which the row `tail_rise` holds to at least 1.62 at 1.8 V. A unit tail carries about 62 uA at 27 C and 1.8 V at tt.
+The `tailbias` bench runs the block alone into a copy of the sink at 7, 27 and 47 C and prints `rise_ratio`, the sink's current at 47 C over that at 7 C, which the row `tail_rise` holds to at least 1.62 at 1.8 V. A unit tail carries about 62 uA at 27 C and 1.8 V at tt, in a scratch operating point.
 
 The datasheet's hold-window table, from `make hold-window`, gives the temperatures and supplies over which a trim made at 27 C and 1.8 V holds every `ac` row at each process. Outside that window the radio must trim again.
 

@@ -111,3 +111,7 @@ The crossing runs gave the `headroom` bench 0.064 V at ss_cold_plow and 0.051 V 
 ## Held bandwidth under mismatch
 
 The two rows that hold the window under mismatch (ten samples at tt, each trimmed at 27 C and 1.8 V) were added after the review of the changed plan. The first CI run with them gave 36.08 MHz at 47 C in sample 1, against the 36 MHz row, with 32.4 to 35.1 MHz in the other nine samples and 35.49 MHz on the nominal devices. A sample's trim can sit up to half the 2.8 MHz code step above the 32.4 MHz target, and the held bandwidth then rises 2.7 to 3.5 MHz to 47 C, because the tail current rises a little less than the loss. The row is listed in `signoff/pending` with its figure. A trim target near 31.5 MHz would centre the held band between the flatness edge and the row, at some cost in flatness margin at ss_hot, and was not run here.
+
+## Headroom bench blind to the new bias devices
+
+The `headroom` bench read only the current sources of the first bias block, so the new tail bias and the replica's sink chain could have left saturation unseen. It now also reads the sources of `bisq_tailbias` (xm1, xm4, xm5, xm10) and of the sink chain in `bisq_bias` (xm10, xm12), which sit 0.43 V or more above Vdsat at the five corners, so the row's figure did not move. The clamp's comparator is left out, because one side of it is in triode below the ceiling by design.
