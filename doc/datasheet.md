@@ -169,7 +169,7 @@ The noise figure is nearly flat across the channel. It is highest at the hot cor
 
 ![Output power against input power](datasheet_compression.png)
 
-At tt the gain falls by 1 dB at -29.5 dBm available input, with -6.5 dBm out into 100 ohm, from ten tones between -60 and -20 dBm. The `compression` bench finds COMPRESSION_TT dBm by bisection.
+At tt the gain falls by 1 dB at -29.5 dBm available input, with -6.5 dBm out into 100 ohm, from ten tones between -60 and -20 dBm. The `compression` bench finds -29.3 dBm by bisection in the CI run.
 
 ![Bandwidth against Q code](datasheet_bandwidth_q.png)
 
