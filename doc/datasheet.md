@@ -210,7 +210,7 @@ The paper takes its dynamic range at the output, as the 1 dB compressed output p
 
 The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at four crossings where the passives move against the transistors (ss_cold and ss_hot with low passives, ff_cold and ff_hot with high passives), and every row held there. The tightest crossings were ss_hot with low passives, with 0.107 V of current-source margin, and ff_hot with high passives, whose first growing Q code is 60. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 97 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs.
 
-The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. The worst sample decayed by 200.1 dB at the trimmed code and 198.1 dB one code above, against the 40 dB limit, and the held flatness stayed at 2.23 dB or less. The held bandwidth reached 36.08 MHz at 47 C in one sample, against the 36 MHz row, which is listed as unmet in `signoff/pending` (CI run of `signoff run signoff/bisq.toml`). The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (13 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
+The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. The worst sample decayed by 200.1 dB at the trimmed code and 198.1 dB one code above, against the 40 dB limit, and the held flatness stayed at 2.23 dB or less. The held bandwidth reached 36.08 MHz at 47 C in one sample, against the 36 MHz limit, in the CI run of `signoff run signoff/bisq.toml`. That sample sits on the trim's code boundary, and another clean-clone build read 33.17 MHz there, so the figure is listed as unmet in `signoff/pending`. The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (13 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
 
 ## Layout
 
