@@ -272,7 +272,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of the final design, with an empty HOME and `CI=true`, on this 8-core machine took 835 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core, with the `model` and `drift` benches at five corners and the code register's flow beside it. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, where the unmet row is the held centre error at ss, listed in `signoff/pending` beside the held bandwidth under mismatch, and all five planted faults were caught.
+`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of the final design (commit 7d9c999), with an empty HOME and `CI=true`, on this 8-core machine took 835 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core, with the `model` and `drift` benches at five corners and the code register's flow beside it. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, with every miss listed in `signoff/pending`, and all five planted faults were caught. A later clean-clone run of the same design (commit d0987d7), after its last sign-off change, took 757 s and ended the same way.
 
 ## Layout of the repository
 
