@@ -15,7 +15,12 @@ from model.fit import FitError  # noqa: E402
 
 TRIM_TEMP = 27.0
 TRIM_VDD = 1.8
-WINDOW = (("cold", 7.0, 1.8), ("hot", 47.0, 1.8), ("low", 27.0, 1.71), ("high", 27.0, 1.89))
+WINDOW_COLD, WINDOW_HOT = 7.0, 47.0
+WINDOW_LOW, WINDOW_HIGH = 1.71, 1.89
+WINDOW = (("cold_low", WINDOW_COLD, WINDOW_LOW), ("cold_high", WINDOW_COLD, WINDOW_HIGH),
+          ("hot_low", WINDOW_HOT, WINDOW_LOW), ("hot_high", WINDOW_HOT, WINDOW_HIGH),
+          ("cold", WINDOW_COLD, TRIM_VDD), ("hot", WINDOW_HOT, TRIM_VDD),
+          ("low", TRIM_TEMP, WINDOW_LOW), ("high", TRIM_TEMP, WINDOW_HIGH))
 TRIM_MEASURES = ("s_gpk", "s_fpk", "s_flo", "s_fhi", "s_pha", "s_phb")
 EDGE_MEASURES = ("a_flo", "a_fhi")
 HELD_FIGURES = ("gain_db", "bw_signed_mhz", "flatness_db", "centre_mhz", "centre_error_mhz",
@@ -27,6 +32,12 @@ SWEEP_TEMPS = tuple(sorted(set(range(-40, 86, 5)) | {int(TRIM_TEMP)}))
 SWEEP_SUPPLIES = tuple(round(1.62 + 0.03 * step, 2) for step in range(13))
 HOLD_LIMITS = {"bw_signed_mhz": (0.0, 36.0), "flatness_db": (None, 3.0), "gain_db": (10.0, None),
                "centre_error_mhz": (None, 8.0), "q_margin_codes": (1.0, None)}
+
+# Held band between the flatness edge and the bandwidth row
+BAND_LOW_MHZ, BAND_HIGH_MHZ = 28.3, 36.0
+
+# Spread of a part's drift under mismatch, either way, from the ten-sample run at tt
+SAMPLE_SPREAD_MHZ = 0.2
 
 
 class DriftError(Exception):
@@ -94,6 +105,34 @@ def window_worst(points):
     }
 
 
+def window_budget(target, step, trim_bw, held_bws, spread=SAMPLE_SPREAD_MHZ):
+    """Budget of the held band at one process corner, in MHz
+
+    A trim lands within half a Q step of its target, the held bandwidth then rises to its
+    widest and falls to its narrowest point in the window, and mismatch spreads both. The
+    room at each edge is what the band leaves with the trim at the far end of its step.
+    """
+    held = list(held_bws)
+    if not held:
+        raise DriftError("no held bandwidth for the budget")
+    if step <= 0 or not math.isfinite(step):
+        raise DriftError(f"no Q step at the trim ({step:g} MHz)")
+    if any(value <= 0 for value in held) or trim_bw <= 0:
+        raise DriftError("a held point grows, so the band has no budget")
+    rise = max(held) - trim_bw
+    fall = trim_bw - min(held)
+    return {
+        "budget_step_mhz": step,
+        "budget_rise_mhz": rise,
+        "budget_fall_mhz": fall,
+        "budget_spread_mhz": 2 * spread,
+        "budget_sum_mhz": step + max(rise, 0.0) + max(fall, 0.0) + 2 * spread,
+        "budget_band_mhz": BAND_HIGH_MHZ - BAND_LOW_MHZ,
+        "budget_room_high_mhz": BAND_HIGH_MHZ - (target + step / 2 + max(rise, 0.0) + spread),
+        "budget_room_low_mhz": (target - step / 2 - max(fall, 0.0) - spread) - BAND_LOW_MHZ,
+    }
+
+
 def failed_rows(figures):
     """Rows of the ac bench that a held point misses, by figure name"""
     missed = []
@@ -154,10 +193,9 @@ def trim(env, folder):
     deck = (circuit(env, f"BISQ drift trim at {env['SIGNOFF_CORNER']}", TRIM_TEMP, TRIM_VDD)
             + ".control\nset num_threads=1\n"
             + f".include {ROOT}/benches/trim.ctl\n"
-            + "print trim_q trim_f trim_f_bracketed trim_sbw\n.endc\n.end\n")
+            + "print trim_q trim_f trim_f_bracketed trim_sbw trim_q_step trim_target\n.endc\n.end\n")
     text = run_ngspice(deck, folder, "trim", may_fail=TRIM_MEASURES)
-    codes = read_figures(text, ("trim_q", "trim_f", "trim_f_bracketed", "trim_sbw"))
-    return int(round(codes["trim_q"])), int(round(codes["trim_f"])), int(round(codes["trim_f_bracketed"])), codes["trim_sbw"]
+    return read_figures(text, ("trim_q", "trim_f", "trim_f_bracketed", "trim_sbw", "trim_q_step", "trim_target"))
 
 
 def held_control(q_code, f_code, vdd):
@@ -196,23 +234,32 @@ def tag(value):
 
 
 def sweep(env, folder, q_code, f_code):
-    """Hold the codes over temperature at 1.8 V and over supply at 27 C, for the datasheet"""
+    """Hold the codes over temperature at the window's two supplies and over supply at its
+    two temperatures, for the datasheet; a range holds only where it holds at both"""
     rows = []
-    for label, unit, values, place in (("temp", "c", SWEEP_TEMPS, lambda value: (float(value), TRIM_VDD)),
-                                       ("vdd", "v", SWEEP_SUPPLIES, lambda value: (TRIM_TEMP, value))):
-        points = {}
-        for value in values:
-            temp, vdd = place(value)
-            points[value] = hold(env, folder, f"{label}_{tag(value)}", temp, vdd, q_code, f_code)
-            say(f"swept {label} {value:g}: bandwidth {points[value]['bw_signed_mhz']:.2f} MHz, "
-                f"centre error {points[value]['centre_error_mhz']:g} MHz")
-            for name, figure in (("bw", "bw_signed_mhz"), ("flatness", "flatness_db"), ("gain", "gain_db"),
-                                 ("centre_error", "centre_error_mhz"), ("q_margin", "q_margin_codes")):
-                rows.append((f"sweep_{label}_{tag(value)}_{name}", points[value][figure]))
-        low, high, below, above = held_range(points, int(TRIM_TEMP) if label == "temp" else TRIM_VDD)
+    for label, unit, values, edges, centre in (("temp", "c", SWEEP_TEMPS, (WINDOW_LOW, WINDOW_HIGH), int(TRIM_TEMP)),
+                                               ("vdd", "v", SWEEP_SUPPLIES, (WINDOW_COLD, WINDOW_HOT), TRIM_VDD)):
+        ranges = []
+        for edge in edges:
+            points = {}
+            for value in values:
+                temp, vdd = (float(value), edge) if label == "temp" else (edge, value)
+                name = f"{label}_{tag(value)}_at_{tag(edge)}"
+                points[value] = hold(env, folder, name, temp, vdd, q_code, f_code)
+                say(f"swept {label} {value:g} at {edge:g}: bandwidth {points[value]['bw_signed_mhz']:.2f} MHz, "
+                    f"centre error {points[value]['centre_error_mhz']:g} MHz")
+                for figure_name, figure in (("bw", "bw_signed_mhz"), ("flatness", "flatness_db"), ("gain", "gain_db"),
+                                            ("centre_error", "centre_error_mhz"), ("q_margin", "q_margin_codes")):
+                    rows.append((f"sweep_{name}_{figure_name}", points[value][figure]))
+            # grow the range outward from the window's middle
+            low, high, below, above = held_range(points, centre)
+            ranges.append((low, high, below, above))
+            say(f"at {edge:g}, every row holds from {low:g} to {high:g} ({label}); missed beyond: "
+                f"{', '.join(below) or 'end of sweep'} below, {', '.join(above) or 'end of sweep'} above")
+        low = max(entry[0] for entry in ranges)
+        high = min(entry[1] for entry in ranges)
         rows += [(f"hold_{label}_low_{unit}", low), (f"hold_{label}_high_{unit}", high)]
-        say(f"every row holds from {low:g} to {high:g} ({label}); missed beyond: "
-            f"{', '.join(below) or 'end of sweep'} below, {', '.join(above) or 'end of sweep'} above")
+        say(f"every row holds from {low:g} to {high:g} ({label}) at both edges of the window")
     for name, value in rows:
         print(f"{name} = {value:.6g}")
 
@@ -225,26 +272,43 @@ def main():
 
     # trim at the middle of the window
     say(f"corner {corner}, trim at {TRIM_TEMP:g} C and {TRIM_VDD:g} V")
-    q_code, f_code, f_bracketed, trim_sbw = trim(env, folder)
-    say(f"trimmed codes q {q_code} f {f_code}, signed bandwidth {trim_sbw / 1e6:.2f} MHz")
+    trimmed = trim(env, folder)
+    q_code, f_code = int(round(trimmed["trim_q"])), int(round(trimmed["trim_f"]))
+    trim_bw = trimmed["trim_sbw"] / 1e6
+    say(f"trimmed codes q {q_code} f {f_code}, signed bandwidth {trim_bw:.2f} MHz")
 
-    # hold the codes at the window's edges, the trim point and the corner's own point
+    # hold the codes at the window's corners and edges, the trim point and the corner's own point
     points = {}
     for name, temp, vdd in WINDOW + (("trim", TRIM_TEMP, TRIM_VDD), own):
         points[name] = hold(env, folder, name, temp, vdd, q_code, f_code)
         say(f"{name} at {temp:g} C and {vdd:g} V, bandwidth {points[name]['bw_signed_mhz']:.2f} MHz, "
-            f"first growing code {points[name]['q_unstable']:g}")
+            f"centre {points[name]['centre_mhz']:g} MHz, first growing code {points[name]['q_unstable']:g}")
     window = window_worst({name: points[name] for name, _, _ in WINDOW})
 
     print(f"figures from codes trimmed at {TRIM_TEMP:g} C and {TRIM_VDD:g} V at {corner}, held")
-    figures = [("q_code", q_code), ("f_code", f_code), ("f_bracketed", f_bracketed),
-               ("trim_bw_mhz", trim_sbw / 1e6)]
+    figures = [("q_code", q_code), ("f_code", f_code), ("f_bracketed", trimmed["trim_f_bracketed"]),
+               ("trim_bw_mhz", trim_bw), ("trim_target_mhz", trimmed["trim_target"] / 1e6)]
     for name in points:
         figures += point_figures(name, points[name])
     figures += list(window.items())
+    held_centres = [points[name]["centre_mhz"] for name, _, _ in WINDOW]
+    figures += [("window_centre_drift_mhz", max(abs(centre - points["trim"]["centre_mhz"]) for centre in held_centres))]
+
+    # budget of the held band at this process
+    try:
+        budget = window_budget(trimmed["trim_target"] / 1e6, trimmed["trim_q_step"] / 1e6, trim_bw,
+                               [points[name]["bw_signed_mhz"] for name, _, _ in WINDOW])
+    except DriftError as error:
+        say(f"note: no budget, because {error}")
+    else:
+        figures += list(budget.items())
+        say(f"budget {budget['budget_sum_mhz']:.2f} of {budget['budget_band_mhz']:.2f} MHz: step "
+            f"{budget['budget_step_mhz']:.2f}, rise {budget['budget_rise_mhz']:.2f}, fall "
+            f"{budget['budget_fall_mhz']:.2f}, spread {budget['budget_spread_mhz']:.2f}; room "
+            f"{budget['budget_room_low_mhz']:.2f} low and {budget['budget_room_high_mhz']:.2f} high")
     for name, value in figures:
         print(f"{name} = {value:.6g}")
-    if f_bracketed != 1:
+    if trimmed["trim_f_bracketed"] != 1:
         say("note: the frequency search did not bracket 900 MHz, so the codes are at the end of the bank")
     if "--sweep" in sys.argv[1:]:
         sweep(env, folder, q_code, f_code)

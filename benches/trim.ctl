@@ -1,8 +1,9 @@
 * BISQ trim search
 
 * Expects code sources vq0..vq5 and vf0..vf3, the csparam vddc, and the pins in_p, in_n,
-* out_p and out_n. Leaves the codes in trim_q and trim_f, the peak in trim_fpk and the
-* signed bandwidth in trim_sbw, all in the const plot.
+* out_p and out_n. Leaves the codes in trim_q and trim_f, the peak in trim_fpk, the
+* signed bandwidth in trim_sbw and the bandwidth between the two Q codes that bracket the
+* target in trim_q_step (0 where the search ended at code 0 or 63), all in the const plot.
 
 * search state, made before any analysis so that it lives in the const plot
 setplot const
@@ -19,6 +20,7 @@ let trim_fpk_lo = 0
 let trim_fpk_hi = 0
 let trim_pass_fpk = 0
 let trim_pass_sbw = 0
+let trim_q_step = 0
 
 * Q code target and flatness edge
 * A held trim widens about as much at 47 C as it narrows at 7 C, so the target is the middle
@@ -139,6 +141,10 @@ while trim_phase < 5
       * keep the nearer of the two codes about the target, never one below the flatness edge
       let trim_q = trim_lo
       let trim_sbw = trim_sbw_lo
+      let trim_q_step = 0
+      if trim_lo > 0 & trim_hi < 64
+        let trim_q_step = trim_sbw_lo - trim_sbw_hi
+      end
       if trim_hi < 64 & trim_sbw_hi >= trim_floor
         if abs(trim_sbw_hi - trim_target) < abs(trim_sbw_lo - trim_target)
           let trim_q = trim_hi

@@ -121,6 +121,50 @@ def test_point_figures_name_each_figure_by_its_point():
                           "centre_error_cold_mhz", "q_unstable_cold", "q_margin_cold_codes"}
 
 
+# window and its budget
+
+def test_window_holds_the_four_corners_and_the_edge_middles():
+    places = {(temp, vdd) for _, temp, vdd in drift.WINDOW}
+    corners = {(temp, vdd) for temp in (7.0, 47.0) for vdd in (1.71, 1.89)}
+    print("held points:", sorted(places))
+    assert corners <= places
+    assert {(7.0, 1.8), (47.0, 1.8), (27.0, 1.71), (27.0, 1.89)} <= places
+    assert len({name for name, _, _ in drift.WINDOW}) == len(drift.WINDOW)
+
+
+def test_budget_of_a_known_band():
+    budget = drift.window_budget(31.5, 2.8, 32.0, [31.1, 34.2, 33.0], spread=0.2)
+    print("budget:", budget)
+    assert budget["budget_rise_mhz"] == pytest.approx(2.2)
+    assert budget["budget_fall_mhz"] == pytest.approx(0.9)
+    assert budget["budget_sum_mhz"] == pytest.approx(2.8 + 2.2 + 0.9 + 0.4)
+    assert budget["budget_band_mhz"] == pytest.approx(7.7)
+    # target 31.5 plus half a step, the rise and the spread reach 35.3 of 36
+    assert budget["budget_room_high_mhz"] == pytest.approx(36.0 - (31.5 + 1.4 + 2.2 + 0.2))
+    assert budget["budget_room_low_mhz"] == pytest.approx((31.5 - 1.4 - 0.9 - 0.2) - 28.3)
+
+
+def test_budget_takes_the_extremes_in_either_order():
+    forward = drift.window_budget(31.5, 2.8, 32.0, [31.1, 34.2, 33.0])
+    backward = drift.window_budget(31.5, 2.8, 32.0, [34.2, 33.0, 31.1])
+    assert forward == backward
+    assert forward["budget_rise_mhz"] > forward["budget_fall_mhz"]
+
+
+def test_budget_counts_no_negative_rise_or_fall():
+    # every held point wider than the trim: the fall is negative and adds nothing
+    budget = drift.window_budget(31.5, 2.8, 32.0, [32.4, 33.9])
+    assert budget["budget_fall_mhz"] == pytest.approx(-0.4)
+    assert budget["budget_sum_mhz"] == pytest.approx(2.8 + 1.9 + 0.4)
+
+
+@pytest.mark.parametrize("step, held", [(0.0, [31.0, 33.0]), (float("nan"), [31.0, 33.0]), (2.8, []),
+                                        (2.8, [31.0, -4.0])])
+def test_budget_fails_without_a_step_a_point_or_with_a_growing_point(step, held):
+    with pytest.raises(drift.DriftError):
+        drift.window_budget(31.5, step, 32.0, held)
+
+
 # held deck on a tank of known bandwidth
 
 CENTRE = 900e6
