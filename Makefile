@@ -39,8 +39,9 @@ build/layout/bisq_core.mag: $(wildcard layout/*.tcl)
 
 # The extraction keeps the wiring resistance of the nets that carry the tank's current, and
 # shorts it elsewhere, because the whole core with resistance made one ac run take over
-# 15 minutes. Fingers are then merged as the schematic draws them (W and nf of a device),
-# because some 660 separate fingers made transients more than ten times slower.
+# 15 minutes. Fingers that share every terminal are then merged into m copies of one finger,
+# because some 660 separate fingers made transients more than ten times slower, and the kit
+# scales its corner shift of threshold by an instance's own width.
 TANK_NETS := tank_p tank_n 'xbank_plate_*'
 
 extract: build/extracted/bisq_core_merged.spice

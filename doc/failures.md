@@ -48,7 +48,7 @@ With the fixed pair retuned, ff_hot trimmed to Q code 63, the end of the array, 
 
 ## Transients ten times slower on the extraction
 
-Magic extracts every finger as its own device, so the core came out as 657 MOS fingers where the schematic has 75 MOSFETs, and the `kick` bench at tt ran for more than 6 CPU minutes without finishing its first of four transients. `flow/merge_fingers.py` now merges the fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters and the finger count as nf, which is how the schematic draws them, and keeps every extracted capacitor. The core then had 78 MOS devices and the whole `kick` bench at tt took 3 minutes. The merged netlist is the one that every bench simulates (`extracted` in the sign-off configurations), and the `headroom` bench read 0.2145 V on it against 0.2125 V on the unmerged extraction at ss_cold.
+Magic extracts every finger as its own device, so the core came out as 657 MOS fingers where the schematic has 75 MOSFETs, and the `kick` bench at tt ran for more than 6 CPU minutes without finishing its first of four transients. `flow/merge_fingers.py` merged the fingers that share gate, body, model, length and both ends into one device with the summed width, areas and perimeters and the finger count as nf, and kept every extracted capacitor. The core then had 78 MOS devices and the whole `kick` bench at tt took 3 minutes. That form later proved about one percent too strong at ss and ff (see the note on merged devices below), so the merge now writes each group as m copies of one finger, with the finger's own width, areas and perimeters and mult for the mismatch area. The merged netlist is the one that every bench simulates (`extracted` in the sign-off configurations), and the `headroom` bench read 0.2145 V on it against 0.2125 V on the unmerged extraction at ss_cold.
 
 ## Cell tails short of headroom at ff_hot
 
