@@ -59,6 +59,12 @@ xcell5_ref cell5_d cell_g vdd vdd sky130_fd_pr__pfet_01v8_lvt L=0.5 W=8 nf=1
 + @m.xdut.xbias.xm10.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xbias.xm12.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 + @m.xdut.xtailbias.xm1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xtailbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 + @m.xdut.xtailbias.xm5.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtailbias.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ v(xdut.xtailbias.excess) v(xdut.xtailbias.vceil) v(xdut.xtailbias.vtop)
++ @m.xdut.xtailbias.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xtailbias.xm8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
++ @m.xdut.xtailbias.xm9.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtailbias.xm11.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtailbias.xm13.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xtailbias.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat]
++ @m.xdut.xtailbias.xm16.msky130_fd_pr__nfet_01v8[vdsat]
++ @m.xdut.xtailbias.xm6.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xtailbias.xm9.msky130_fd_pr__nfet_01v8[id]
 
 .control
 .include trim.ctl
@@ -87,6 +93,14 @@ let h_tail1_m = vddc - v(xdut.xtailbias.vflat) - @m.xdut.xtailbias.xm1.msky130_f
 let h_tail4_m = v(xdut.xtailbias.vdiv) - @m.xdut.xtailbias.xm4.msky130_fd_pr__nfet_01v8[vdsat]
 let h_tail5_m = v(xdut.xtailbias.rise) - @m.xdut.xtailbias.xm5.msky130_fd_pr__nfet_01v8[vdsat]
 let h_tail10_m = vddc - v(xdut.vbt) - @m.xdut.xtailbias.xm10.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_tail7_m = vddc - v(xdut.xtailbias.excess) - @m.xdut.xtailbias.xm7.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_tail8_m = v(xdut.xtailbias.excess) - @m.xdut.xtailbias.xm8.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let h_tail9_m = v(xdut.xtailbias.excess) - @m.xdut.xtailbias.xm9.msky130_fd_pr__nfet_01v8[vdsat]
+let h_tail11_m = v(xdut.vbt) - @m.xdut.xtailbias.xm11.msky130_fd_pr__nfet_01v8[vdsat]
+let h_tail13_m = v(xdut.xtailbias.vceil) - @m.xdut.xtailbias.xm13.msky130_fd_pr__nfet_01v8[vdsat]
+let h_tail14_m = vddc - v(xdut.xtailbias.vtop) - @m.xdut.xtailbias.xm14.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let h_tail16_m = v(xdut.xtailbias.vceil) - @m.xdut.xtailbias.xm16.msky130_fd_pr__nfet_01v8[vdsat]
+let h_excess_m = @m.xdut.xtailbias.xm9.msky130_fd_pr__nfet_01v8[id] / @m.xdut.xtailbias.xm6.msky130_fd_pr__pfet_01v8_lvt[id]
 
 * average each margin after settling, from -1 V so that a failed measure fails the row
 let h_input = -1
@@ -119,8 +133,6 @@ let h_bias9 = -1
 meas tran h_bias9 avg h_bias9_m from=80n to=100n
 
 * current sources of the tail bias and the replica's sink chain
-* The clamp's comparator (xm7, xm8, xm9 and xm11 of bisq_tailbias) leaves one side in triode
-* below the ceiling by design, so it is not a current source here.
 let h_bias10 = -1
 meas tran h_bias10 avg h_bias10_m from=80n to=100n
 let h_bias12 = -1
@@ -133,6 +145,27 @@ let h_tail5 = -1
 meas tran h_tail5 avg h_tail5_m from=80n to=100n
 let h_tail10 = -1
 meas tran h_tail10 avg h_tail10_m from=80n to=100n
+let h_tail7 = -1
+meas tran h_tail7 avg h_tail7_m from=80n to=100n
+let h_tail13 = -1
+meas tran h_tail13 avg h_tail13_m from=80n to=100n
+let h_tail14 = -1
+meas tran h_tail14 avg h_tail14_m from=80n to=100n
+let h_tail16 = -1
+meas tran h_tail16 avg h_tail16_m from=80n to=100n
+
+* clamp of the tail bias, read only while it limits
+* Below the ceiling the ceiling device xm8 sinks all of the rise in triode by design, and the
+* excess mirror xm9 and xm11 carries nothing, so these three are read only where the excess
+* exceeds 1 % of the rise.
+let h_excess = -1
+meas tran h_excess avg h_excess_m from=80n to=100n
+let h_tail8 = -1
+meas tran h_tail8 avg h_tail8_m from=80n to=100n
+let h_tail9 = -1
+meas tran h_tail9 avg h_tail9_m from=80n to=100n
+let h_tail11 = -1
+meas tran h_tail11 avg h_tail11_m from=80n to=100n
 
 * check that every sensed core net is driven
 * A net name that the extraction lacks would leave its sense buffer on a floating node near
@@ -213,6 +246,40 @@ if h_tail10 < h_min
   let h_min = h_tail10
   set h_limit = xdut.xtailbias.xm10
 end
+if h_tail7 < h_min
+  let h_min = h_tail7
+  set h_limit = xdut.xtailbias.xm7
+end
+if h_tail13 < h_min
+  let h_min = h_tail13
+  set h_limit = xdut.xtailbias.xm13
+end
+if h_tail14 < h_min
+  let h_min = h_tail14
+  set h_limit = xdut.xtailbias.xm14
+end
+if h_tail16 < h_min
+  let h_min = h_tail16
+  set h_limit = xdut.xtailbias.xm16
+end
+let clamp_excess_pct = h_excess * 100
+if h_excess > 0.01
+  echo "clamp limits: xm8, xm9 and xm11 of the tail bias are read"
+  if h_tail8 < h_min
+    let h_min = h_tail8
+    set h_limit = xdut.xtailbias.xm8
+  end
+  if h_tail9 < h_min
+    let h_min = h_tail9
+    set h_limit = xdut.xtailbias.xm9
+  end
+  if h_tail11 < h_min
+    let h_min = h_tail11
+    set h_limit = xdut.xtailbias.xm11
+  end
+else
+  echo "clamp idle: xm8 (in triode by design), xm9 and xm11 of the tail bias are not read"
+end
 
 * count only the cell tails that the trimmed code turns on
 if trim_q - 2 * floor(trim_q / 2) = 1
@@ -259,6 +326,6 @@ if h_sensed < 0.3
   echo "error: a sensed core net sits at $&h_sensed V, so the margins are not read"
   let tail_margin_v = -1
 end
-print tail_margin_v
+print clamp_excess_pct tail_margin_v
 .endc
 .end

@@ -23,6 +23,13 @@ supply slopes and its ceiling
 L 2 keeps the sink flat against vbq
 22 pF decoupling, 20 times the MSB tail gate,
 so a code step does not dip the bias} 700 -300 0 0 0.2 0.2 {}
+T {tail bias filter
+25 um of poly and 22 pF from vbt to the sink's gate,
+a pole near 0.21 MHz (0.17 to 0.26 MHz over the
+corners), so the tail bias's noise is cut well below
+the channel. It sits ahead of the sink and not on
+vbq, so vbq still recovers from a code step at the
+speed of its own diode.} 560 260 0 0 0.2 0.2 {}
 T {cell gate replica: one 2/0.35 cell device at
 52 uA, the density of a unit at 85 C, so vgc
 leaves room for the hottest unit. 10.5 um of
@@ -149,7 +156,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -30 0 0 {name=l22 lab=vbq}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l23 lab=vbt}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l23 lab=vbt_filtered}
 C {devices/lab_pin.sym} 720 30 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l25 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -100 0 0 {name=C2 W=52 L=52 MF=4 spiceprefix=X model=cap_mim_m3_1}
@@ -321,3 +328,14 @@ C {devices/lab_pin.sym} 2120 70 0 0 {name=l66 lab=vsink}
 C {devices/lab_pin.sym} 2080 100 0 0 {name=l67 lab=vsink}
 C {devices/lab_pin.sym} 2120 130 0 0 {name=l68 lab=vss}
 C {devices/lab_pin.sym} 2120 100 0 0 {name=l69 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 560 200 0 0 {name=R4
+L=25
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 560 170 0 0 {name=l70 lab=vbt}
+C {devices/lab_pin.sym} 560 230 0 0 {name=l71 lab=vbt_filtered}
+C {devices/lab_pin.sym} 540 200 0 0 {name=l72 lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 760 200 0 0 {name=C5 W=52 L=52 MF=4 spiceprefix=X model=cap_mim_m3_1}
+C {devices/lab_pin.sym} 760 170 0 0 {name=l73 lab=vbt_filtered}
+C {devices/lab_pin.sym} 760 230 0 0 {name=l74 lab=vss}

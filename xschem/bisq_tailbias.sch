@@ -5,6 +5,17 @@ V {}
 S {}
 E {}
 T {BISQ tail bias} -460 -420 0 0 0.5 0.5 {}
+T {ceiling reference
+6/0.5 from vbp gives 30 uA into a 2.6/2 diode, so
+vtop sits near 0.96 V, above the zero-TC point.
+30 um of poly from vtop to vceil. The 19/2 sense copy
+pulls 6.3 uA through it, so vceil sits near 0.74 V
+and falls about 0.1 V a volt, and the ceiling falls
+5.5 % per 0.1 V of supply as the rise does.
+The 3.8/2 copy of the rise device on vdiv pulls
+0.85 uA at 27 C and twice that at 85 C, so the
+ceiling falls with temperature and the rise crosses
+it well above the window} 2400 -300 0 0 0.2 0.2 {}
 T {fed from vbp, so it is not self-biased and
 needs no start-up circuit} -460 -360 0 0 0.2 0.2 {}
 T {zero-TC reference
@@ -23,7 +34,7 @@ T {supply sense vsense
 1.8 V. The wide diode sits near threshold, so its
 falling vgs offsets the poly's rise and the current
 holds within 1 % over temperature. Its copies run
-at low overdrive.
+at low overdrive, one of them in the ceiling reference.
 13.2/2 copy pulls 4.3 uA out of vdiv and lowers
 vdiv about 40 mV a volt, so the array current falls
 5 % per 0.1 V of supply and cancels the core's own
@@ -35,10 +46,11 @@ vdiv below the ceiling
 8/2 PMOS mirror, 1:1 to the ceiling and to vbt,
 L 2 for matching} 1200 -300 0 0 0.2 0.2 {}
 T {ceiling
-66/2 on vsense, 1.1 times the sense current
-(21.6 uA at tt and 1.8 V), stops the rise near
-75 C at 1.8 V and near 47 C at ss and 1.62 V,
-which keeps the unit tails out of triode at 85 C
+lvt 3.8/2 on vceil, near its zero-TC point,
+19 uA at 47 C and 1.8 V at tt, 1.19 times the rise
+or more from 7 to 47 C and 1.71 to 1.89 V at tt, ss
+and ff. The rise meets it near 62 C, and at 85 C
+and 1.62 V it holds a unit tail near 86 uA at tt.
 4/1 diode takes the rise above the ceiling, and
 its 4/1 copy takes that out of vbt. Both carry
 current only above the ceiling, so they are small.} 1600 -300 0 0 0.2 0.2 {}
@@ -203,9 +215,9 @@ C {devices/lab_pin.sym} 1620 -170 0 0 {name=l36 lab=excess}
 C {devices/lab_pin.sym} 1580 -200 0 0 {name=l37 lab=rise}
 C {devices/lab_pin.sym} 1620 -230 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l39 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=M8
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M8
 L=2
-W=66
+W=3.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -214,11 +226,11 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1620 -30 0 0 {name=l40 lab=excess}
-C {devices/lab_pin.sym} 1580 0 0 0 {name=l41 lab=vsense}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=l41 lab=vceil}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=l42 lab=vss}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=l43 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=M9
@@ -293,3 +305,83 @@ C {devices/lab_pin.sym} 2220 -30 0 0 {name=l56 lab=vbt}
 C {devices/lab_pin.sym} 2180 0 0 0 {name=l57 lab=vbt}
 C {devices/lab_pin.sym} 2220 30 0 0 {name=l58 lab=vss}
 C {devices/lab_pin.sym} 2220 0 0 0 {name=l59 lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2400 -200 0 0 {name=M14
+L=0.5
+W=6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -170 0 0 {name=l60 lab=vtop}
+C {devices/lab_pin.sym} 2380 -200 0 0 {name=l61 lab=vbp}
+C {devices/lab_pin.sym} 2420 -230 0 0 {name=l62 lab=vdd}
+C {devices/lab_pin.sym} 2420 -200 0 0 {name=l63 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=M15
+L=2
+W=2.6
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2420 -30 0 0 {name=l64 lab=vtop}
+C {devices/lab_pin.sym} 2380 0 0 0 {name=l65 lab=vtop}
+C {devices/lab_pin.sym} 2420 30 0 0 {name=l66 lab=vss}
+C {devices/lab_pin.sym} 2420 0 0 0 {name=l67 lab=vss}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2600 -150 0 0 {name=R4
+L=30
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 2600 -180 0 0 {name=l68 lab=vtop}
+C {devices/lab_pin.sym} 2600 -120 0 0 {name=l69 lab=vceil}
+C {devices/lab_pin.sym} 2580 -150 0 0 {name=l70 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M13
+L=2
+W=19
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2820 -30 0 0 {name=l71 lab=vceil}
+C {devices/lab_pin.sym} 2780 0 0 0 {name=l72 lab=vsense}
+C {devices/lab_pin.sym} 2820 30 0 0 {name=l73 lab=vss}
+C {devices/lab_pin.sym} 2820 0 0 0 {name=l74 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M16
+L=2
+W=3.8
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3020 -30 0 0 {name=l75 lab=vceil}
+C {devices/lab_pin.sym} 2980 0 0 0 {name=l76 lab=vdiv}
+C {devices/lab_pin.sym} 3020 30 0 0 {name=l77 lab=vss}
+C {devices/lab_pin.sym} 3020 0 0 0 {name=l78 lab=vss}
