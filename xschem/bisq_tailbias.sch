@@ -10,10 +10,10 @@ T {ceiling reference
 vtop sits near 0.96 V, above the zero-TC point.
 30 um of poly from vtop to vceil. The 19/2 sense copy
 pulls 6.3 uA through it, so vceil sits near 0.74 V
-and falls about 0.1 V a volt, and the ceiling falls
-5.5 % per 0.1 V of supply as the rise does.
-The 3.8/2 copy of the rise device on vdiv pulls
-0.85 uA at 27 C and twice that at 85 C, so the
+and falls about 0.09 V a volt, and the ceiling falls
+5 % per 0.1 V of supply as the rise does.
+The 5.58/2 copy of the rise device on vdiv pulls
+0.9 uA at 27 C and 2.1 uA at 85 C, so the
 ceiling falls with temperature and the rise crosses
 it well above the window} 2400 -300 0 0 0.2 0.2 {}
 T {fed from vbp, so it is not self-biased and
@@ -24,10 +24,12 @@ T {zero-TC reference
 so vflat holds over temperature and follows
 the NMOS threshold across process} -60 -300 0 0 0.2 0.2 {}
 T {divider to vdiv
-27.1 and 100 um of poly set vdiv near 0.59 V,
-where the L 2 rise device gains about 1.25 %
-a kelvin, enough to follow the coil's loss and
-the unit's falling gm from 7 to 47 C
+31.6 and 100 um of poly set vdiv near 0.57 V,
+where the L 2 rise device gains about 1.4 % a
+kelvin, so the tail current rises 1.75 times from
+7 to 47 C at tt. With a rise of 1.64 the held
+bandwidth at tt spread over 2.7 MHz in the window,
+with 1.75 over 0.6 MHz.
 2 pF on vdiv against supply and resistor noise} 300 -300 0 0 0.2 0.2 {}
 T {supply sense vsense
 60 um of poly into a 60/2 diode, about 20 uA at
@@ -35,22 +37,22 @@ T {supply sense vsense
 falling vgs offsets the poly's rise and the current
 holds within 1 % over temperature. Its copies run
 at low overdrive, one of them in the ceiling reference.
-13.2/2 copy pulls 4.3 uA out of vdiv and lowers
+11.5/2 copy pulls 3.7 uA out of vdiv and lowers
 vdiv about 40 mV a volt, so the array current falls
 5 % per 0.1 V of supply and cancels the core's own
 rise of Q with vdd} 700 -300 0 0 0.2 0.2 {}
 T {rising current
-48/2 in 3 fingers on vdiv, 13 uA at 27 C, the
-same device as the vbt diode, so vbt copies
-vdiv below the ceiling
+70.5/2 in 3 fingers on vdiv, 12.8 uA at 27 C and
+1.8 V, wider than the vbt diode, so that the low
+vdiv still gives the current that the trim uses
 8/2 PMOS mirror, 1:1 to the ceiling and to vbt,
 L 2 for matching} 1200 -300 0 0 0.2 0.2 {}
 T {ceiling
-lvt 3.8/2 on vceil, near its zero-TC point,
-19 uA at 47 C and 1.8 V at tt, 1.19 times the rise
+lvt 4.1/2 on vceil, near its zero-TC point,
+20 uA at 47 C and 1.8 V at tt, 1.19 times the rise
 or more from 7 to 47 C and 1.71 to 1.89 V at tt, ss
-and ff. The rise meets it near 62 C, and at 85 C
-and 1.62 V it holds a unit tail near 86 uA at tt.
+and ff. The rise meets it near 60 C, and at 85 C
+and 1.62 V it holds a unit tail near 87 uA at tt.
 4/1 diode takes the rise above the ceiling, and
 its 4/1 copy takes that out of vbt. Both carry
 current only above the ceiling, so they are small.} 1600 -300 0 0 0.2 0.2 {}
@@ -99,7 +101,7 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l6 lab=vflat}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l7 lab=vss}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l8 lab=vss}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 -150 0 0 {name=R1
-L=27.1
+L=31.6
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -145,7 +147,7 @@ C {devices/lab_pin.sym} 720 30 0 0 {name=l22 lab=vss}
 C {devices/lab_pin.sym} 720 0 0 0 {name=l23 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M4
 L=2
-W=13.2
+W=11.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -163,7 +165,7 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l26 lab=vss}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l27 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=M5
 L=2
-W=48
+W=70.5
 nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,7 +219,7 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l39 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M8
 L=2
-W=3.8
+W=4.1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -369,7 +371,7 @@ C {devices/lab_pin.sym} 2820 30 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l74 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M16
 L=2
-W=3.8
+W=5.58
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
