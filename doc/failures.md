@@ -115,3 +115,21 @@ The two rows that hold the window under mismatch (ten samples at tt, each trimme
 ## Headroom bench blind to the new bias devices
 
 The `headroom` bench read only the current sources of the first bias block, so the new tail bias and the replica's sink chain could have left saturation unseen. It now also reads the sources of `bisq_tailbias` (xm1, xm4, xm5, xm10) and of the sink chain in `bisq_bias` (xm10, xm12), which sit 0.43 V or more above Vdsat at the five corners, so the row's figure did not move. The clamp's comparator is left out, because one side of it is in triode below the ceiling by design.
+
+## Tail current ceiling rising with the supply
+
+The clamp in `bisq_tailbias` took its ceiling from the supply sense (a 66/2 copy of the sense diode, 1.1 times vdd less vsense over 60 um of poly), so the ceiling rose with the supply while the rise fell. In a scratch sweep of the block alone the ceiling rose 8.7 % per 0.1 V at tt and 27 C, and at ss, 47 C and 1.71 V it stood only 14 % above the rise (18.1 against 15.8 uA), with the two meeting at 47 C and 1.62 V. Above the ceiling the array's supply slope changes sign. The schematic's text still gave 21.6 uA and a crossover near 75 C.
+
+The ceiling device is now an lvt 4.1/2 on a node of its own, vceil, which sits 30 um of poly below a 2.6/2 diode fed with 30 uA from vbp. A 19/2 copy of the supply sense pulls vceil down with the supply, and a 5.58/2 copy of the rise device pulls it down as the temperature rises. The ceiling then falls about 5 % per 0.1 V, stays at least 1.20 times the rise from 7 to 47 C and 1.71 to 1.89 V, and meets the rise between 59 and 63 C at tt, ss and ff (`signoff sim signoff/bisq.toml tailbias`). The smallest `headroom` margin went from 0.113 V at ff_hot to 0.129 V at ss_hot, and the first growing Q code at ff_hot from 56 to 58 (`signoff sim signoff/bisq.toml headroom ac`).
+
+Two steps on the way were dropped, both in scratch sweeps of the block. Hung from vflat, the ceiling's pull loaded the rise's own reference by 4.4 uA and cut the tail current at 27 C from 86.9 to 71 uA. With the sense copy alone the ceiling had no temperature slope, so a ceiling 1.2 times the rise at 47 C held 12 % more tail current than before at 85 C and 1.62 V at tt. The copy of the rise device removes that.
+
+## Tail bias noise passed into the channel
+
+The tail bias's reference had its pole at 3.3 MHz (vdiv's 2 pF against about 24.5 kohm) and nothing after it was filtered, so its noise reached every tail across the 20 MHz channel and modulated the gain. No bench saw it, because .noise has no carrier. The `amnoise` bench now estimates it from the noise on vbq and the gain's sensitivity to the tail current. On that design it gave 1.58 ppm/sqrt(Hz) of tail current noise at 100 kHz and -58.6 dBc of AM sidebands from 1 kHz to 1 MHz at tt, and -69.6 dBc at ff_hot (`signoff sim signoff/bisq.toml amnoise`).
+
+25 um of poly and 22 pF between vbt and the gate of the 320/2 sink in `bisq_bias` now put a pole at 0.17 to 0.26 MHz over the corners (scratch AC runs of the two bias blocks), ahead of the master and not on vbq. The code step at tt is unchanged, with a dip of 3.85 dB before and 3.86 dB after and 55.35 ns to come within 0.5 dB in both (`signoff sim signoff/bisq.toml codestep --corner tt`). The AM figure at tt only fell to -60.8 dBc, because most of it lies below the pole. In a scratch .noise of the two bias blocks at tt, the 11.5/2 sense copy on vdiv gave 47 % of the noise on vbq and the zero-TC diode 13 %, mostly flicker. At the hot corners the clamp passes the noise of its own reference, and ff_hot reads -64.9 dBc against -69.6 dBc before, with the 19/2 sense copy on vceil as the largest part (25 %).
+
+## Held bandwidth sloping over the window
+
+With a tail rise of 1.64 from 7 to 47 C, the held bandwidth at tt ran from 32.79 MHz at 7 C to 35.48 MHz at 47 C around 33.55 MHz at the trim (`signoff sim signoff/bisq.toml drift --corner tt,ss_hot`). Three steeper rises were made by a lower divider tap, with the rise device widened to keep the current at 27 C, and each was run through the same bench. A rise of 1.75 (31.6 um in the divider, a 70.5/2 rise device) holds the bandwidth at tt within 33.39 to 33.98 MHz and at ss_hot within 32.03 to 32.81 MHz, and it is built. The held centre error at ss moved from 11 to 11.5 MHz on the bench's 0.5 MHz grid, and that row stays in `signoff/pending`.
