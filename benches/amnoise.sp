@@ -1,14 +1,5 @@
 * BISQ AM noise of the array tail bias
 
-* Noise on the tail bias moves every unit tail at once, and the Q-enhanced gain follows the
-* tails, so the carrier picks up AM sidebands that .noise cannot show (it has no carrier).
-* This bench puts them together at the trimmed codes:
-*   relative tail noise  n(f) = (noise of vbq against vdd) x (gm/Id of a unit tail)
-*   sensitivity          S = (dG/G) / (dI/I), gain G at 900 MHz against the sink's current I
-*   am_noise_dbc         10 log10(S^2 x integral of n(f)^2 from 1 kHz to 1 MHz / 2)
-* am_noise_dbc is the power of the AM sidebands relative to the carrier from modulation at
-* offsets from 1 kHz to 1 MHz, flicker included.
-
 .include bisq_netlist.spice
 .include bisq_fixture.spice
 vin src 0 dc 0 ac 1
@@ -71,9 +62,9 @@ setplot const
 let sink_step_pct = 100 * (am_sink1 - am_sink0) / am_sink0
 let gain_step_pct = 100 * (am_gain1 - am_gain0) / am_gain0
 let am_sensitivity = gain_step_pct / sink_step_pct
+* An "Error:" line voids the run, so a step too small to read fails the bench.
 if sink_step_pct < 0.1
-  echo "error: the injected current moved the sink by only $&sink_step_pct %, so no sensitivity is read"
-  let am_sensitivity = 1e6
+  echo "Error: the injected current moved the sink by only $&sink_step_pct %, so no sensitivity is read"
 end
 
 * tail noise from 1 kHz to 1 MHz, 10 points a decade, so point 20 lies at 100 kHz
@@ -83,6 +74,12 @@ let const.tail_noise_rms_ppm = onoise_total * const.tail_gm_over_id * 1e6
 setplot previous
 let const.am_f100k = frequency[20]
 let const.tail_noise_100k_ppm = onoise_spectrum[20] * const.tail_gm_over_id * 1e6
+* AM sidebands against the carrier
+* am_noise_dbc is the power of the AM sidebands relative to the carrier from modulation at
+* offsets from 1 kHz to 1 MHz, flicker included, 10 log10(S^2 x integral of n^2 / 2), with n
+* the relative tail current noise (noise on vbq times a unit tail's gm/Id) and S the relative
+* change of the 900 MHz gain over the relative change of the tail current. .noise has no
+* carrier, so no other bench sees this modulation.
 setplot const
 let am_noise_dbc = 10 * log10(am_sensitivity^2 * (tail_noise_rms_ppm * 1e-6)^2 / 2)
 

@@ -120,7 +120,7 @@ The `headroom` bench read only the current sources of the first bias block, so t
 
 The clamp in `bisq_tailbias` took its ceiling from the supply sense (a 66/2 copy of the sense diode, 1.1 times vdd less vsense over 60 um of poly), so the ceiling rose with the supply while the rise fell. In a scratch sweep of the block alone the ceiling rose 8.7 % per 0.1 V at tt and 27 C, and at ss, 47 C and 1.71 V it stood only 14 % above the rise (18.1 against 15.8 uA), with the two meeting at 47 C and 1.62 V. Above the ceiling the array's supply slope changes sign. The schematic's text still gave 21.6 uA and a crossover near 75 C.
 
-The ceiling device is now an lvt 4.1/2 on a node of its own, vceil, which sits 30 um of poly below a 2.6/2 diode fed with 30 uA from vbp. A 19/2 copy of the supply sense pulls vceil down with the supply, and a 5.58/2 copy of the rise device pulls it down as the temperature rises. The ceiling then falls about 5 % per 0.1 V, stays at least 1.20 times the rise from 7 to 47 C and 1.71 to 1.89 V, and meets the rise between 59 and 63 C at tt, ss and ff (`signoff sim signoff/bisq.toml tailbias`). The smallest `headroom` margin went from 0.113 V at ff_hot to 0.129 V at ss_hot, and the first growing Q code at ff_hot from 56 to 58 (`signoff sim signoff/bisq.toml headroom ac`).
+The ceiling device is now an lvt 4.1/2 on a node of its own, vceil, which sits 30 um of poly below a 2.6/2 diode fed with 30 uA from vbp. A 19/2 copy of the supply sense pulls vceil down with the supply, and a 5.58/2 copy of the rise device pulls it down as the temperature rises. The ceiling then falls about 5 % per 0.1 V, stays at least 1.19 times the rise from 7 to 47 C and 1.71 to 1.89 V, and meets the rise between 59 and 63 C at tt, ss and ff (`signoff sim signoff/bisq.toml tailbias`). The smallest `headroom` margin went from 0.113 V at ff_hot to 0.129 V at ss_hot, and the first growing Q code at ff_hot from 56 to 58 (`signoff sim signoff/bisq.toml headroom ac`).
 
 Two steps on the way were dropped, both in scratch sweeps of the block. Hung from vflat, the ceiling's pull loaded the rise's own reference by 4.4 uA and cut the tail current at 27 C from 86.9 to 71 uA. With the sense copy alone the ceiling had no temperature slope, so a ceiling 1.2 times the rise at 47 C held 12 % more tail current than before at 85 C and 1.62 V at tt. The copy of the rise device removes that.
 
