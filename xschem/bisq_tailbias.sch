@@ -8,14 +8,14 @@ T {BISQ tail bias} -460 -420 0 0 0.5 0.5 {}
 T {ceiling reference
 6/0.5 from vbp gives 30 uA into a 2.6/2 diode, so
 vtop sits near 0.96 V, above the zero-TC point.
-30 um of poly from vtop to vceil. The 19/2 sense copy
-pulls 6.3 uA through it, so vceil sits near 0.74 V
-and falls about 0.09 V a volt, and the ceiling falls
-5 % per 0.1 V of supply as the rise does.
-The 5.58/2 copy of the rise device on vdiv pulls
-0.9 uA at 27 C and 2.1 uA at 85 C, so the
-ceiling falls with temperature and the rise crosses
-it well above the window} 2400 -300 0 0 0.2 0.2 {}
+30 um of poly from vtop to vceil. The 21.5/2 sense copy
+pulls about 9 uA through it, so vceil sits near
+0.67 V at 27 C and 1.8 V, and the ceiling falls
+about 6 % per 0.1 V of supply as the rise does.
+The 11.16/2 copy of the rise device on vdiv pulls
+1.9 uA at 27 C and 3.8 uA at 85 C, so the
+ceiling falls about 1 % a kelvin and the rise crosses
+it well above the window, also under mismatch} 2400 -300 0 0 0.2 0.2 {}
 T {fed from vbp, so it is not self-biased and
 needs no start-up circuit} -460 -360 0 0 0.2 0.2 {}
 T {zero-TC reference
@@ -48,11 +48,13 @@ vdiv still gives the current that the trim uses
 8/2 PMOS mirror, 1:1 to the ceiling and to vbt,
 L 2 for matching} 1200 -300 0 0 0.2 0.2 {}
 T {ceiling
-lvt 4.1/2 on vceil, near its zero-TC point,
-20 uA at 47 C and 1.8 V at tt, 1.19 times the rise
-or more from 7 to 47 C and 1.71 to 1.89 V at tt, ss
-and ff. The rise meets it near 60 C, and at 85 C
-and 1.62 V it holds a unit tail near 87 uA at tt.
+lvt 9.6/2 on vceil, 26.5 uA at 47 C and 1.8 V
+at tt, 1.63 times the rise or more from 7 to 47 C
+and 1.71 to 1.89 V at tt, ss and ff, and 1.34 times
+in the worst of ten mismatch samples at tt, where
+4.1/2 left 1.03. The rise meets it near 70 C, and
+at 85 C and 1.62 V it holds the same 19 uA as the
+4.1/2 did, which keeps the tails' headroom.
 4/1 diode takes the rise above the ceiling, and
 its 4/1 copy takes that out of vbt. Both carry
 current only above the ceiling, so they are small.} 1600 -300 0 0 0.2 0.2 {}
@@ -219,7 +221,7 @@ C {devices/lab_pin.sym} 1620 -230 0 0 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 1620 -200 0 0 {name=l39 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 0 0 0 {name=M8
 L=2
-W=4.1
+W=9.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -353,7 +355,7 @@ C {devices/lab_pin.sym} 2600 -120 0 0 {name=l69 lab=vceil}
 C {devices/lab_pin.sym} 2580 -150 0 0 {name=l70 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 2800 0 0 0 {name=M13
 L=2
-W=19
+W=21.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -371,7 +373,7 @@ C {devices/lab_pin.sym} 2820 30 0 0 {name=l73 lab=vss}
 C {devices/lab_pin.sym} 2820 0 0 0 {name=l74 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3000 0 0 0 {name=M16
 L=2
-W=5.58
+W=11.16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
