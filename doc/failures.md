@@ -133,3 +133,9 @@ The tail bias's reference had its pole at 3.3 MHz (vdiv's 2 pF against about 24.
 ## Held bandwidth sloping over the window
 
 With a tail rise of 1.64 from 7 to 47 C, the held bandwidth at tt ran from 32.79 MHz at 7 C to 35.48 MHz at 47 C around 33.55 MHz at the trim (`signoff sim signoff/bisq.toml drift --corner tt,ss_hot`). Three steeper rises were made by a lower divider tap, with the rise device widened to keep the current at 27 C, and each was run through the same bench. A rise of 1.75 (31.6 um in the divider, a 70.5/2 rise device) holds the bandwidth at tt within 33.39 to 33.98 MHz and at ss_hot within 32.03 to 32.81 MHz, and it is built. The held centre error at ss moved from 11 to 11.5 MHz on the bench's 0.5 MHz grid, and that row stays in `signoff/pending`.
+
+## Tail ceiling reached inside the window under mismatch
+
+With the ceiling of 4.1/2 above, the `drift` bench's ten mismatch samples at tt held every sample but one within 31.2 to 34.8 MHz, while sample 2 read 40.16 MHz at 47 C and 1.71 V, and its first growing code rose from 37 at the trim to 40 at 47 C (`signoff sim signoff/bisq.toml drift --corner tt --samples 10`). Its tail current stopped rising below 47 C. The `tailbias` bench's own ten samples showed why: the tail current at 27 C spread from 77.6 to 110.9 uA, mostly through the zero-TC reference that the rise device follows near threshold, while the ceiling comes from a reference of its own, so the ceiling's margin over the rise fell to 1.03 in the samples with the most current. Scaling the reference devices to a longer L moved their currents by half and more, because the kit's threshold changes with length, and a ceiling raised 11 % at every temperature cut the `headroom` row to 0.082 V at ss_hot.
+
+The ceiling device went to 9.6/2, the rise device's copy on vceil to 11.16/2 and the sense copy to 21.5/2. The ceiling now falls about 1 % a kelvin and about 6 % per 0.1 V, stands 1.63 times the rise or more over the window at tt, ss and ff and 1.34 times in the worst of ten samples at tt, and holds the same 19 uA at 85 C and 1.62 V as before (`signoff sim signoff/bisq.toml tailbias --samples 10`, and scratch operating points of the block alone). The `headroom` row then read 0.146 V at ss_hot and 0.136 V at ff_hot.
