@@ -6,12 +6,24 @@ CELLS := bisq_negcell bisq_input bisq_shifter bisq_buffer bisq_bias bisq_tailbia
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
-.PHONY: all netlists layout extract layout-png model model-records fault-model pytest signoff test codestep \
+.PHONY: all netlists layout extract layout-png model model-records fault-model pytest signoff test codestep FORCE \
 	crossings crossings-corners crossings-coupling drift datasheet-runs datasheet-plots hold-window logic flow clean
 
 all: netlists
 
 netlists: $(NETLISTS) build/xschem/bisq_core.spice
+
+# Side of each square MIM of the bank's fixed pair in um, drawn by the bank's script and
+# written into the bank's netlist, for example make FIXED_MIM=13.5 netlists layout extract
+FIXED_MIM := 13.6
+
+# The size is kept in a file that changes only with it, so that a new size redraws and
+# renetlists the bank.
+build/fixed_mim: FORCE
+	@mkdir -p build
+	@echo '$(FIXED_MIM)' | cmp -s - $@ || echo '$(FIXED_MIM)' > $@
+
+FORCE:
 
 # xschem needs HOME/.xschem, and runs side by side only with the undo buffer in memory.
 # It writes no parameters on a top-level .subckt line, so the negcell's weight default
@@ -23,6 +35,15 @@ build/xschem/%.spice: xschem/%.sch
 	@test -s $@
 	sed -i 's/^\.subckt bisq_negcell .*/& weight=1/' $@
 
+# The bank's fixed pair takes its size from FIXED_MIM.
+build/xschem/bisq_capbank.spice: xschem/bisq_capbank.sch build/fixed_mim
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1' \
+		-o build/xschem -N bisq_capbank.spice $<
+	@test -s $@
+	sed -i -E 's/^(XC[12] .* )W=[0-9.]+ L=[0-9.]+ /\1W=$(FIXED_MIM) L=$(FIXED_MIM) /' $@
+	@test $$(grep -cE '^XC[12] .* W=$(FIXED_MIM) L=$(FIXED_MIM) ' $@) -eq 2
+
 # The drawn core is checked against one file that holds its leaf cells too.
 build/xschem/bisq_core.spice: $(CORE_CELLS:%=build/xschem/%.spice) spice/bisq_core.spice
 	cat $^ > $@
@@ -32,9 +53,9 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 layout: build/layout/bisq_core.mag
 
-build/layout/bisq_core.mag: $(wildcard layout/*.tcl)
+build/layout/bisq_core.mag: $(wildcard layout/*.tcl) build/fixed_mim
 	@mkdir -p build/layout
-	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bisq_core.tcl </dev/null
+	cd build/layout && FIXED_MIM=$(FIXED_MIM) magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/bisq_core.tcl </dev/null
 	@test -s $@
 
 # The extraction keeps the wiring resistance of the nets that carry the tank's current, and

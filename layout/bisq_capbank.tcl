@@ -1,8 +1,11 @@
 # BISQ capacitor bank
 
-# MIM sizes in um. A retuned fixed size must be copied to C1 and C2 in
-# xschem/bisq_capbank.sch, or LVS will fail.
-set bank_fixed_size 14.7
+# MIM sizes in um. The fixed pair's size comes from make's FIXED_MIM, which
+# also sets C1 and C2 in the bank's netlist.
+if {![info exists ::env(FIXED_MIM)]} {
+    error "bisq_capbank: FIXED_MIM is not set; draw the core with make layout"
+}
+set bank_fixed_size $::env(FIXED_MIM)
 set bank_unit_size 7.3
 
 namespace eval capbank {
@@ -120,7 +123,7 @@ proc capbank::draw {fixed unit} {
     set pitch_x [expr {2 * $unit_half + 1.44}]
     set pitch_y [expr {$unit + 2.1}]
     set axis 60.5
-    set channel 11.6
+    set channel 12.35
     set fixed_bottom 9.1
     set fixed_y [expr {$fixed_bottom + $fixed_high}]
     set row0 [expr {$fixed_y + $fixed_high + 3.5 + $unit_high}]
@@ -133,9 +136,25 @@ proc capbank::draw {fixed unit} {
     set bits {{3 2 3} {3 1 3} {2 0 2} {3 1 3} {3 2 3}}
     set strap_band {{-3.6 -1.6} {-1.2 0.8}}
 
-    # Trunk edges west of the axis, and the row gap of each switch
-    set trunk {0 {-11.2 -10.2} 1 {-9.8 -8.8} 2 {-8.4 -6.9} 3 {-6.5 -4.0}}
-    set gap {0 0 1 3 2 2 3 1}
+    # Trunk edges west of the axis
+    set trunk {0 {-11.95 -10.95} 1 {-10.55 -9.55} 2 {-9.15 -7.65} 3 {-7.25 -4.75}}
+
+    # Plate switches, stacked up the channel from the bottom. Each has an odd
+    # finger count, so that its p and n plates carry equal junction area when
+    # it is off. The finger width puts a contact cut at the middle of each
+    # stripe, where Magic lumps the device's terminal. Between two cuts the
+    # extraction would route the whole stripe's current through the diffusion.
+    set finger_w 6.6
+    set fingers {0 5 1 11 2 21 3 47}
+    set stack {1 0 3 2}
+    set stack_gap 0.2
+    set switch_y [dict create]
+    set y [expr {$fixed_y + $fixed / 2.0 + 0.2}]
+    foreach bit $stack {
+        set half [expr {[dict get $fingers $bit] * 0.24 + 0.835}]
+        dict set switch_y $bit [expr {$y + $half}]
+        set y [expr {$y + 2 * $half + $stack_gap}]
+    }
 
     # Place the unit MIM array, the tank_n half mirrored about the axis
     foreach side {-1 1} net {p n} {
@@ -251,7 +270,7 @@ proc capbank::draw {fixed unit} {
     set trunk_top [expr {$jog_base + 3 * 0.55 + 0.45}]
     foreach side {-1 1} {
         foreach bit {0 1 2 3} {
-            set low [expr {$row0 + [dict get $gap $bit] * $pitch_y + 1.4}]
+            set low [expr {[dict get $switch_y $bit] - [dict get $fingers $bit] * 0.24 - 0.13}]
             for {set row 0} {$row < 5} {incr row} {
                 foreach band {0 1} {
                     if {[lindex $bits $row $band] == $bit} {
@@ -294,71 +313,74 @@ proc capbank::draw {fixed unit} {
         }
     }
 
-    # Place the plate switches, one in each gap between rows
-    set stripe_pitch 0.48
+    # Place the plate switches turned a quarter, so that the stripes run across
+    # the channel, the p stripes towards the west trunks and the n stripes east
+    set spine_in [expr {$finger_w / 2.0}]
+    set spine_out [expr {$finger_w / 2.0 + 1.1}]
+    set stripe_end [expr {$finger_w / 2.0 - 0.15}]
+    set bar_in [expr {$finger_w / 2.0 + 0.16}]
+    set bar_out [expr {$finger_w / 2.0 + 0.39}]
+    set column [list [expr {$axis + 4.55}] [expr {$axis + 5.05}]]
     foreach bit {0 1 2 3} {
-        set fingers [expr {1 << $bit}]
-        set y [expr {$row0 + [dict get $gap $bit] * $pitch_y + 3.3}]
-        capbank::device m1$bit sky130_fd_pr__nfet_01v8 $axis $y "" \
-            w 6.25 l 0.15 nf $fingers guard 1 viagr 100
+        set nf [dict get $fingers $bit]
+        set y [dict get $switch_y $bit]
+        capbank::device m1$bit sky130_fd_pr__nfet_01v8 $axis $y 90 \
+            w $finger_w l 0.15 nf $nf guard 1 topc 1 botc 1 viagr 100
 
-        set stripes {}
-        if {$fingers == 1} {
-            set stripes {-0.22 0.22}
-        } else {
-            for {set i 0} {$i <= $fingers} {incr i} {
-                lappend stripes [expr {($i - $fingers / 2.0) * $stripe_pitch}]
+        # Feed every stripe along its length on metal2, each into the spine on
+        # its own side
+        for {set i 0} {$i <= $nf} {incr i} {
+            set ys [expr {$y + ($i - $nf / 2.0) * 0.48}]
+            capbank::rect via1 [expr {$axis - $stripe_end + 0.05}] [expr {$ys - 0.13}] \
+                [expr {$axis + $stripe_end - 0.05}] [expr {$ys + 0.13}]
+            if {$i % 2 == 0} {
+                capbank::rect m2 [expr {$axis - $spine_out}] [expr {$ys - 0.13}] \
+                    [expr {$axis + $stripe_end}] [expr {$ys + 0.13}]
+            } else {
+                capbank::rect m2 [expr {$axis - $stripe_end}] [expr {$ys - 0.13}] \
+                    [expr {$axis + $spine_out}] [expr {$ys + 0.13}]
             }
         }
-        set source_bar [list [expr {$y + 0.2}] [expr {$y + 1.9}]]
-        set drain_bar [list [expr {$y - 1.9}] [expr {$y - 0.2}]]
-        set xs [expr {$axis + [lindex [dict get $trunk $bit] 0]}]
-        set xd [expr {$axis - [lindex [dict get $trunk $bit] 0]}]
-        set i 0
-        foreach stripe $stripes {
-            set x [expr {$axis + $stripe}]
-            set bar [expr {$i % 2 == 0 ? $source_bar : $drain_bar}]
-            capbank::via via1 [expr {$x - 0.13}] [expr {[lindex $bar 0] + 0.1}] \
-                [expr {$x + 0.13}] [expr {[lindex $bar 1] - 0.1}]
-            incr i
-        }
-        set first_drain [expr {$axis + [lindex $stripes 1]}]
-        set last_source [expr {$axis + [lindex $stripes [expr {$fingers % 2 == 0 ? $fingers : $fingers - 1}]]}]
-        capbank::rect m2 $xs [lindex $source_bar 0] [expr {$last_source + 0.13}] [lindex $source_bar 1]
-        capbank::rect m2 [expr {$first_drain - 0.13}] [lindex $drain_bar 0] $xd [lindex $drain_bar 1]
-        capbank::via via2 [expr {$xs + 0.15}] [expr {[lindex $source_bar 0] + 0.15}] \
-            [expr {$axis + [lindex [dict get $trunk $bit] 1] - 0.15}] [expr {[lindex $source_bar 1] - 0.15}]
-        capbank::via via2 [expr {$axis - [lindex [dict get $trunk $bit] 1] + 0.15}] [expr {[lindex $drain_bar 0] + 0.15}] \
-            [expr {$xd - 0.15}] [expr {[lindex $drain_bar 1] - 0.15}]
 
-        # Double the widest switch's bars on metal3, because its on-resistance
-        # is only a few ohms
-        if {$bit == 3} {
-            set inner [expr {[lindex [dict get $trunk $bit] 1]}]
-            capbank::rect m3 [expr {$axis + $inner}] [lindex $source_bar 0] [expr {$last_source + 0.13}] [lindex $source_bar 1]
-            capbank::rect m3 [expr {$first_drain - 0.13}] [lindex $drain_bar 0] [expr {$axis - $inner}] [lindex $drain_bar 1]
-            capbank::via via2 [expr {$axis + $inner + 0.15}] [expr {[lindex $source_bar 0] + 0.15}] \
-                [expr {$last_source + 0.03}] [expr {[lindex $source_bar 1] - 0.15}]
-            capbank::via via2 [expr {$first_drain - 0.03}] [expr {[lindex $drain_bar 0] + 0.15}] \
-                [expr {$axis - $inner - 0.15}] [expr {[lindex $drain_bar 1] - 0.15}]
+        # Spines up to metal4, and a metal4 bus out over the trunks to the bit's own
+        set low [expr {$y - $nf * 0.24 - 0.13}]
+        set high [expr {$y + $nf * 0.24 + 0.13}]
+        lassign [dict get $trunk $bit] outer inner
+        foreach side {-1 1} {
+            set a [expr {$axis + $side * $spine_in}]
+            set b [expr {$axis + $side * $spine_out}]
+            set x0 [expr {min($a, $b)}]
+            set x1 [expr {max($a, $b)}]
+            capbank::rect m2 $x0 $low $x1 $high
+            capbank::rect m3 $x0 $low $x1 $high
+            capbank::rect via2 [expr {$x0 + 0.1}] [expr {$low + 0.1}] [expr {$x1 - 0.1}] [expr {$high - 0.1}]
+            capbank::rect via3 [expr {$x0 + 0.1}] [expr {$low + 0.1}] [expr {$x1 - 0.1}] [expr {$high - 0.1}]
+            set t0 [expr {$axis - $side * $outer}]
+            set t1 [expr {$axis - $side * $inner}]
+            capbank::rect m4 [expr {min($t0, $a)}] $low [expr {max($t0, $a)}] $high
+            capbank::rect via3 [expr {min($t0, $t1) + 0.1}] [expr {$low + 0.1}] \
+                [expr {max($t0, $t1) - 0.1}] [expr {$high - 0.1}]
         }
 
-        # Join the gate contacts with two bars and a bracket on the west side
-        set reach [expr {$fingers == 1 ? 0.145 : ($fingers / 2.0 - 0.5) * $stripe_pitch + 0.145}]
-        capbank::rect m1 [expr {$axis - 3.45}] [expr {$y + 3.285}] [expr {$axis + $reach}] [expr {$y + 3.515}]
-        capbank::rect m1 [expr {$axis - 3.45}] [expr {$y - 3.515}] [expr {$axis + $reach}] [expr {$y - 3.285}]
-        capbank::rect m1 [expr {$axis - 3.45}] [expr {$y - 3.515}] [expr {$axis - 3.15}] [expr {$y + 3.515}]
+        # Join the gate contacts, which alternate between the two ends, with a
+        # bar at each end and a bracket over the top of the ring
+        set first [expr {$y - ($nf - 1) * 0.24}]
+        set top [expr {$y + $nf * 0.24 + 0.45}]
+        capbank::rect m1 [expr {$axis - $bar_out}] [expr {$first - 0.145}] [expr {$axis - $bar_in}] [expr {$top + 0.3}]
+        capbank::rect m1 [expr {$axis + $bar_in}] [expr {$first + 0.48 - 0.145}] [expr {$axis + $bar_out}] [expr {$top + 0.3}]
+        capbank::rect m1 [expr {$axis - $bar_out}] $top [expr {$axis + $bar_out}] [expr {$top + 0.3}]
 
-        # Tie the guard ring to the vss column on the east side
-        set ring [expr {$fingers == 1 ? 0.79 : ($fingers / 2.0) * $stripe_pitch + 0.57}]
-        capbank::rect m1 [expr {$axis + $ring - 0.1}] [expr {$y - 0.5}] [expr {$axis + 3.5}] [expr {$y + 0.5}]
+        # Tie the guard ring's metal1 side to the vss column
+        set ring [expr {$y - $nf * 0.24 - 0.685}]
+        capbank::rect m1 [expr {$axis + $finger_w / 2.0 + 0.7}] $ring [lindex $column 1] [expr {$ring + 0.23}]
     }
 
     # Run the vss column down to the east resistor ring
     set ring_y [expr {$res_y - 27.65}]
-    set top_switch [expr {$row0 + 3 * $pitch_y + 3.3}]
-    capbank::rect m1 [expr {$axis + 3.0}] [expr {$ring_y - 0.15}] [expr {$axis + 3.5}] [expr {$top_switch + 0.5}]
-    capbank::rect m1 [expr {$axis + 3.0}] [expr {$ring_y - 0.15}] [expr {$axis + 6.1}] [expr {$ring_y + 0.15}]
+    set top_bit [lindex $stack end]
+    set top_switch [expr {[dict get $switch_y $top_bit] - [dict get $fingers $top_bit] * 0.24}]
+    capbank::rect m1 [lindex $column 0] [expr {$ring_y - 0.15}] [lindex $column 1] $top_switch
+    capbank::rect m1 [lindex $column 0] [expr {$ring_y - 0.15}] [expr {$axis + 6.1}] [expr {$ring_y + 0.15}]
 
     # Tie the resistor rings to the vss line
     set vss_y [expr {$row0 - 20.5}]
@@ -371,8 +393,32 @@ proc capbank::draw {fixed unit} {
         capbank::via via1 [expr {$x - 0.13}] [expr {$vss_y - 0.13}] [expr {$x + 0.13}] [expr {$vss_y + 0.13}]
     }
 
+    # Drivers, one row a bit, each with its output line on a west gate contact
+    # of its switch. The first-stage output tracks go in the order of the rows,
+    # so that no two cross.
+    set driver_y [dict create]
+    set track [dict create]
+    set x 12.6
+    set floor -1000
+    foreach bit $stack {
+        set nf [dict get $fingers $bit]
+        set finger 0
+        set gate [expr {[dict get $switch_y $bit] - ($nf - 1) * 0.24}]
+        while {$gate + 1.95 < $floor} {
+            incr finger 2
+            set gate [expr {$gate + 0.96}]
+        }
+        if {$finger >= $nf} {
+            error "bisq_capbank: no west gate contact of bit $bit clears the driver below"
+        }
+        dict set driver_y $bit [expr {$gate + 1.95}]
+        dict set track $bit $x
+        set x [expr {$x + 1.0}]
+        set floor [expr {$gate + 1.95 + 7.95}]
+    }
+
     # Run the supply straps up the west side from their pins at the south edge
-    set driver_top [expr {$row0 + 3 * $pitch_y + 1.8 + 4.4}]
+    set driver_top [expr {[dict get $driver_y $top_bit] + 4.4}]
     capbank::rect m2 2.0 0 3.2 $driver_top
     capbank::rect m2 3.8 0 5.0 $driver_top
     capbank::pin vdd m2 2.0 0 3.2 1.2
@@ -380,12 +426,10 @@ proc capbank::draw {fixed unit} {
     capbank::rect m1 3.8 [expr {$vss_y - 0.5}] [expr {$axis + 9.9}] [expr {$vss_y + 0.5}]
     capbank::via via1 3.9 [expr {$vss_y - 0.4}] 4.9 [expr {$vss_y + 0.4}]
 
-    # Drivers, one row a bit, level with the bit's switch
     set first 7.5
     set second 11.5
-    set track {0 13.6 3 14.6 2 15.6 1 16.6}
     foreach bit {0 1 2 3} {
-        set y [expr {$row0 + [dict get $gap $bit] * $pitch_y + 1.8}]
+        set y [dict get $driver_y $bit]
         capbank::inverter i${bit}a $first $y 1 0.5
         capbank::inverter i${bit}b $second $y 2 1
         capbank::rect m1 2.0 [expr {$y + 3.885}] [expr {$second + 1.0}] [expr {$y + 4.4}]
@@ -415,9 +459,9 @@ proc capbank::draw {fixed unit} {
             capbank::via via1 [expr {$xr - 0.13}] [expr {$low - 0.13}] [expr {$xr + 0.13}] [expr {$low + 0.13}]
         }
 
-        # Run fk_on straight east to the switch gate bracket
+        # Run fk_on straight east to the switch's west gate bar
         set gate_y [expr {$y - 1.95}]
-        capbank::rect m1 [expr {$second + 0.105}] [expr {$gate_y - 0.15}] [expr {$axis - 3.15}] [expr {$gate_y + 0.15}]
+        capbank::rect m1 [expr {$second + 0.105}] [expr {$gate_y - 0.145}] [expr {$axis - $bar_in}] [expr {$gate_y + 0.145}]
     }
 }
 

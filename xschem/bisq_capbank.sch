@@ -6,14 +6,22 @@ S {}
 E {}
 T {BISQ capacitor bank} -460 -420 0 0 0.5 0.5 {}
 T {fixed MIM pair, drawn antiparallel
-so the bottom-plate parasitics balance} -60 -300 0 0 0.2 0.2 {}
-T {bit k: 2^k units of a 112 fF MIM pair in series,
-56 fF a step, so the five corners span 9 codes; switch 6.25 um a unit, Q near 60
-at code 8; 50k to the inverted bit holds the off
-plates at vdd, so the switch junctions are reverse biased} 300 -300 0 0 0.2 0.2 {}
+so the bottom-plate parasitics balance;
+its side is make's FIXED_MIM (13.6 um),
+which trims ss_hot to code 3 and ff_cold
+to code 13 on the extracted core} -60 -300 0 0 0.2 0.2 {}
+T {bit k: 2^k units of a 111 fF MIM pair in series; the switches' off
+capacitance leaves 36 to 54 fF a step (7.4 to 12.5 MHz), the smallest
+that keeps two codes of reserve at every corner with about a code to spare;
+switches of 6.6 um fingers (a contact cut lands at the middle of each
+stripe), 5, 11, 21 and 47 of them, each odd so that both plates carry
+equal junction area when off, and wide enough that the on bits' loops
+cost under 3 % of the coil's loss at every corner;
+50k to the inverted bit holds the off
+plates at vdd, so the switch junctions are reverse biased} 300 -340 0 0 0.2 0.2 {}
 T {two inverters a bit: the first drives the plate
 resistors, the second (2/1 um) the switch gate,
-whose 50 um MSB settles well inside a code frame} 800 -360 0 0 0.2 0.2 {}
+whose 310 um MSB settles to 1 % in about 6 ns at ss_hot} 800 -400 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -400 -300 0 0 {name=p1 lab=tank_p}
 C {devices/iopin.sym} -400 -270 0 0 {name=p2 lab=tank_n}
 C {devices/ipin.sym} -400 -240 0 0 {name=p3 lab=f0}
@@ -22,10 +30,10 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=f2}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=f3}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=14.7 L=14.7 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=13.6 L=13.6 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l2 lab=tank_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=14.7 L=14.7 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=13.6 L=13.6 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l3 lab=tank_n}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l4 lab=tank_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C10 W=7.3 L=7.3 MF=1 spiceprefix=X model=cap_mim_m3_1}
@@ -36,8 +44,8 @@ C {devices/lab_pin.sym} 400 -30 0 0 {name=l12 lab=tank_n}
 C {devices/lab_pin.sym} 400 30 0 0 {name=l13 lab=plate_n0}
 C {sky130_fd_pr/nfet_01v8.sym} 320 200 0 0 {name=M10
 L=0.15
-W=6.25
-nf=1
+W=33
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -148,8 +156,8 @@ C {devices/lab_pin.sym} 1100 -30 0 0 {name=l42 lab=tank_n}
 C {devices/lab_pin.sym} 1100 30 0 0 {name=l43 lab=plate_n1}
 C {sky130_fd_pr/nfet_01v8.sym} 1020 200 0 0 {name=M11
 L=0.15
-W=12.5
-nf=2
+W=72.6
+nf=11
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -260,8 +268,8 @@ C {devices/lab_pin.sym} 1800 -30 0 0 {name=l72 lab=tank_n}
 C {devices/lab_pin.sym} 1800 30 0 0 {name=l73 lab=plate_n2}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 200 0 0 {name=M12
 L=0.15
-W=25.0
-nf=4
+W=138.6
+nf=21
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -372,8 +380,8 @@ C {devices/lab_pin.sym} 2500 -30 0 0 {name=l102 lab=tank_n}
 C {devices/lab_pin.sym} 2500 30 0 0 {name=l103 lab=plate_n3}
 C {sky130_fd_pr/nfet_01v8.sym} 2420 200 0 0 {name=M13
 L=0.15
-W=50.0
-nf=8
+W=310.2
+nf=47
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -115,3 +115,19 @@ The two rows that hold the window under mismatch (ten samples at tt, each trimme
 ## Headroom bench blind to the new bias devices
 
 The `headroom` bench read only the current sources of the first bias block, so the new tail bias and the replica's sink chain could have left saturation unseen. It now also reads the sources of `bisq_tailbias` (xm1, xm4, xm5, xm10) and of the sink chain in `bisq_bias` (xm10, xm12), which sit 0.43 V or more above Vdsat at the five corners, so the row's figure did not move. The clamp's comparator is left out, because one side of it is in triode below the ceiling by design.
+
+## Bank loops at 9.8 % of the coil's loss
+
+The `tank_resistance` bench read the bank's wiring only as far as the MIMs' tank-side plates. Carried past them, through the plate wiring, the switch contacts and the switch's Ron at the corner, it gave 133 uS at tt for the bits on at the trimmed code 6, which is 9.8 % of the coil's 1.36 mS at 27 C, and 8.1 to 10.0 % at the other corners (`signoff sim signoff/bisq.toml tank_resistance` at the five corners, on the core as it then was). Every bit on cost 23.5 % at tt. The 6.25 um unit switch had 121 ohm of Ron at tt and 153 ohm at ff_hot, and each plate of bit 0 had 96 ohm of wiring, 92.3 ohm of it in one resistor at the switch stripe.
+
+That stripe has 18 licon cuts, so its contacts give 185/18 = 10.3 ohm, and the mcon, via1 and metal1 add about 1 ohm wherever the current enters. Magic lumps the device's terminal at the middle of the gate edge, and where no cut lies there it routes the stripe's current through the diffusion, 140.7 ohm for each 0.34 um between cuts, so the two ladders in parallel come to about 88 ohm. In scratch extractions of one 6.25 um stripe, feeding it on metal2 along its whole length instead of on one half gave 96.3 ohm against 97.5 ohm, while finger widths of 5.8 to 6.0, 6.5 to 6.7, 7.1 to 7.4 and 7.8 to 8.1 um, which put a cut at the middle, gave 18 to 20 ohm. The 92 ohm is an artefact of the extraction, but it is what every bench simulated.
+
+The switches are now 5, 11, 21 and 47 fingers of 6.6 um (33 to 310 um), each stripe fed on metal2 along its whole length. They are turned so that the stripes run across the channel into a metal2 to metal4 spine at each end, and a metal4 bus takes each spine over the trunks to the bit's own trunk. The channel is 1.5 um wider. The odd finger counts give the two plates of a bit the same junction area when it is off, where the p plates had carried 1.88 times the n plates' area at bit 1 and 1.22 to 1.44 times at bits 2 and 3. For bit 0 the hand figure of the contacts is now 3.8 ohm a plate (19 cuts a stripe, and three stripes carrying one, two and two fingers' current) and the extraction gives 2.6 ohm. The bits on at the trimmed code cost 1.36 to 2.18 % of the coil's loss over the five corners, and every bit on 2.5 to 6.8 % (`signoff sim signoff/bisq.toml tank_resistance` at the five corners on the final layout).
+
+## Bank's west MIM column against the driver tracks
+
+Widening the bank's channel by 0.75 um a side moved the west MIM column to 0.9 um from the metal3 output track of the top driver, and DRC found capm.11 in 27 places and capm.2b_a in 5 (`signoff run signoff/bisq_core.toml --only drc,lvs`). The four tracks moved 1 um west, and the same run then passed DRC and LVS.
+
+## Fixed pair after the wider switches
+
+The wider switches add their off capacitance to the tank, so with the 14.7 um fixed pair the tt trim fell from frequency code 6 to 4, and the peak at code 2 sat only 110 fF of tank capacitance above 900 MHz at tt. With a 13.5 um pair, ss_hot trimmed to code 4 with its peak 8.5 MHz low, because the trim's 2 MHz grid found codes 3 and 4 equally far from 900 MHz, and ff_cold trimmed to code 13. With 13.9 um, ss_hot fell to code 2, where the peak was 0.8 MHz above 900 MHz and only 3.6 fF could be absorbed (`signoff sim signoff/bisq.toml tank_resistance` at the five corners for each size). The pair is now 13.6 um, which trims the corners to codes 3 (ss_hot) to 13 (ff_cold) with every peak within 4.5 MHz of 900 MHz in the `ac` bench.
