@@ -189,7 +189,8 @@ proc capbank::draw {fixed unit} {
         set far [expr {$axis + $side * ($channel + $unit_half + 2 * $pitch_x + 3.5)}]
         capbank::rect m4 [expr {min($near, $far)}] $strap_bottom [expr {max($near, $far)}] $strap_top
         set x [expr {$axis + $side * $fixed_x}]
-        capbank::rect m4 [expr {$x - 5.0}] [expr {$fixed_y - $fixed / 2.0 + 1.0}] [expr {$x + 5.0}] $strap_top
+        set drop [expr {min(5.0, $fixed_half - 2.6)}]
+        capbank::rect m4 [expr {$x - $drop}] [expr {$fixed_y - $fixed / 2.0 + 1.0}] [expr {$x + $drop}] $strap_top
     }
 
     # Cover each half with a metal5 plate, where the coil's port lands, and tie it
@@ -222,8 +223,8 @@ proc capbank::draw {fixed unit} {
         # Tie the fixed MIM's top plate up on both sides of it
         set x [expr {$axis + $side * $fixed_x}]
         set low [expr {$fixed_y - $fixed_high}]
-        set outer [expr {$x + $side * 7.6}]
-        set inner [expr {$x - $side * 6.1}]
+        set outer [expr {$x + $side * min(7.6, $fixed_half)}]
+        set inner [expr {$x - $side * min(6.1, $fixed_half - 1.63)}]
         capbank::rect m4 [expr {min($outer, $inner)}] [expr {$low - 2.2}] [expr {max($outer, $inner)}] [expr {$low + 0.6}]
         capbank::rect via4 [expr {min($outer, $inner) + 0.2}] [expr {$low - 2.0}] [expr {max($outer, $inner) - 0.2}] [expr {$low - 0.6}]
     }

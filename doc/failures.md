@@ -131,3 +131,7 @@ Widening the bank's channel by 0.75 um a side moved the west MIM column to 0.9 u
 ## Fixed pair after the wider switches
 
 The wider switches add their off capacitance to the tank, so with the 14.7 um fixed pair the tt trim fell from frequency code 6 to 4, and the peak at code 2 sat only 110 fF of tank capacitance above 900 MHz at tt. With a 13.5 um pair, ss_hot trimmed to code 4 with its peak 8.5 MHz low, because the trim's 2 MHz grid found codes 3 and 4 equally far from 900 MHz, and ff_cold trimmed to code 13. With 13.9 um, ss_hot fell to code 2, where the peak was 0.8 MHz above 900 MHz and only 3.6 fF could be absorbed (`signoff sim signoff/bisq.toml tank_resistance` at the five corners for each size). The pair is now 13.6 um, which trims the corners to codes 3 (ss_hot) to 13 (ff_cold) with every peak within 4.5 MHz of 900 MHz in the `ac` bench.
+
+## Fixed pair below 13.6 um failing DRC and LVS
+
+With the fixed pair's size a parameter, `make FIXED_MIM=11.3 netlists layout` drew a core that failed DRC (met5.1 in 2 places and met5.3-via4.4 in 8) and LVS (`signoff run signoff/bisq_core.toml --only drc,lvs`), and 10.0 um also failed met4.5b. The via4 array that ties each fixed MIM's top plate up to the metal5 plate and the metal4 drop onto the MIM kept the offsets drawn for 14.7 um, so they reached past the metal5 plate and close to the bottom-plate tab. Both now shrink with the MIM where it is smaller than they are, and the same run passes at 10.0, 11.3 and 15.0 um. At 13.6 um the drawn core is unchanged.
