@@ -11,12 +11,12 @@ its side is make's FIXED_MIM (13.6 um),
 which trims ss_hot to code 3 and ff_cold
 to code 13 on the extracted core} -60 -300 0 0 0.2 0.2 {}
 T {bit k: 2^k units of a 111 fF MIM pair in series; the switches' off
-capacitance leaves 36 to 54 fF a step (7.4 to 12.5 MHz), the smallest
+capacitance leaves 32 to 54 fF a step (7.4 to 12.5 MHz), the smallest
 that keeps two codes of reserve at every corner with about a code to spare;
 switches of 6.6 um fingers (a contact cut lands at the middle of each
 stripe), 5, 11, 21 and 47 of them, each odd so that both plates carry
 equal junction area when off, and wide enough that the on bits' loops
-cost under 3 % of the coil's loss at every corner;
+cost at most 2.2 % of the coil's loss at any corner;
 50k to the inverted bit holds the off
 plates at vdd, so the switch junctions are reverse biased} 300 -340 0 0 0.2 0.2 {}
 T {two inverters a bit: the first drives the plate
