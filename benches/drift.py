@@ -36,8 +36,9 @@ HOLD_LIMITS = {"bw_signed_mhz": (0.0, 36.0), "flatness_db": (None, 3.0), "gain_d
 # Held band between the flatness edge and the bandwidth row
 BAND_LOW_MHZ, BAND_HIGH_MHZ = 28.3, 36.0
 
-# Spread of a part's drift under mismatch, either way, from the ten-sample run at tt
-SAMPLE_SPREAD_MHZ = 0.2
+# Largest amounts by which a sample's rise and fall exceeded the nominal part's in the
+# ten-sample run at tt
+SAMPLE_RISE_MHZ, SAMPLE_FALL_MHZ = 1.22, 0.22
 
 
 class DriftError(Exception):
@@ -105,11 +106,11 @@ def window_worst(points):
     }
 
 
-def window_budget(target, step, trim_bw, held_bws, spread=SAMPLE_SPREAD_MHZ):
+def window_budget(target, step, trim_bw, held_bws, spread_rise=SAMPLE_RISE_MHZ, spread_fall=SAMPLE_FALL_MHZ):
     """Budget of the held band at one process corner, in MHz
 
     A trim lands within half a Q step of its target, the held bandwidth then rises to its
-    widest and falls to its narrowest point in the window, and mismatch spreads both. The
+    widest and falls to its narrowest point in the window, and mismatch adds to both. The
     room at each edge is what the band leaves with the trim at the far end of its step.
     """
     held = list(held_bws)
@@ -125,11 +126,11 @@ def window_budget(target, step, trim_bw, held_bws, spread=SAMPLE_SPREAD_MHZ):
         "budget_step_mhz": step,
         "budget_rise_mhz": rise,
         "budget_fall_mhz": fall,
-        "budget_spread_mhz": 2 * spread,
-        "budget_sum_mhz": step + max(rise, 0.0) + max(fall, 0.0) + 2 * spread,
+        "budget_spread_mhz": spread_rise + spread_fall,
+        "budget_sum_mhz": step + max(rise, 0.0) + max(fall, 0.0) + spread_rise + spread_fall,
         "budget_band_mhz": BAND_HIGH_MHZ - BAND_LOW_MHZ,
-        "budget_room_high_mhz": BAND_HIGH_MHZ - (target + step / 2 + max(rise, 0.0) + spread),
-        "budget_room_low_mhz": (target - step / 2 - max(fall, 0.0) - spread) - BAND_LOW_MHZ,
+        "budget_room_high_mhz": BAND_HIGH_MHZ - (target + step / 2 + max(rise, 0.0) + spread_rise),
+        "budget_room_low_mhz": (target - step / 2 - max(fall, 0.0) - spread_fall) - BAND_LOW_MHZ,
     }
 
 

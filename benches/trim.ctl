@@ -23,10 +23,12 @@ let trim_pass_sbw = 0
 let trim_q_step = 0
 
 * Q code target and flatness edge
-* A held trim widens about as much at 47 C as it narrows at 7 C, so the target is the middle
-* of 28.3 to 36 MHz, raised by the 0.2 to 0.3 MHz by which the held extremes sit below the
-* trimmed bandwidth. No code narrower than the flatness edge (3 dB at 890 or 910 MHz) is taken.
-let trim_target = 32.4e6
+* The held band must stay within 28.3 to 36 MHz over the hold window. A trim lands within half
+* a Q step (about 1.45 MHz) of the target, the held bandwidth then rises up to 1.4 MHz more
+* than it falls, and mismatch adds up to 1.2 MHz to the rise, so the target sits below the
+* middle of the band, with about 0.8 MHz of room at each edge in the drift bench's budget.
+* No code narrower than the flatness edge (3 dB at 890 or 910 MHz) is taken.
+let trim_target = 31.1e6
 let trim_floor = 28.3e6
 let trim_sbw_lo = 0
 let trim_sbw_hi = 0
@@ -69,7 +71,9 @@ while trim_phase < 5
   end
 
   * measure peak and signed bandwidth; each measure starts from a failing value
-  ac lin 201 700meg 1100meg
+  * The grid is 0.5 MHz, because on a 2 MHz grid two frequency codes often lay equally far
+  * from 900 MHz and the search took the higher.
+  ac lin 801 700meg 1100meg
   let s_gain = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
   let s_phase = cph((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
   let s_gpk = -999

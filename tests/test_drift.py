@@ -133,15 +133,16 @@ def test_window_holds_the_four_corners_and_the_edge_middles():
 
 
 def test_budget_of_a_known_band():
-    budget = drift.window_budget(31.5, 2.8, 32.0, [31.1, 34.2, 33.0], spread=0.2)
+    budget = drift.window_budget(31.5, 2.8, 32.0, [31.1, 34.2, 33.0], spread_rise=0.5, spread_fall=0.1)
     print("budget:", budget)
     assert budget["budget_rise_mhz"] == pytest.approx(2.2)
     assert budget["budget_fall_mhz"] == pytest.approx(0.9)
-    assert budget["budget_sum_mhz"] == pytest.approx(2.8 + 2.2 + 0.9 + 0.4)
+    assert budget["budget_spread_mhz"] == pytest.approx(0.6)
+    assert budget["budget_sum_mhz"] == pytest.approx(2.8 + 2.2 + 0.9 + 0.6)
     assert budget["budget_band_mhz"] == pytest.approx(7.7)
-    # target 31.5 plus half a step, the rise and the spread reach 35.3 of 36
-    assert budget["budget_room_high_mhz"] == pytest.approx(36.0 - (31.5 + 1.4 + 2.2 + 0.2))
-    assert budget["budget_room_low_mhz"] == pytest.approx((31.5 - 1.4 - 0.9 - 0.2) - 28.3)
+    # target 31.5 plus half a step, the rise and the sample's extra rise reach 35.6 of 36
+    assert budget["budget_room_high_mhz"] == pytest.approx(36.0 - (31.5 + 1.4 + 2.2 + 0.5))
+    assert budget["budget_room_low_mhz"] == pytest.approx((31.5 - 1.4 - 0.9 - 0.1) - 28.3)
 
 
 def test_budget_takes_the_extremes_in_either_order():
@@ -153,7 +154,7 @@ def test_budget_takes_the_extremes_in_either_order():
 
 def test_budget_counts_no_negative_rise_or_fall():
     # every held point wider than the trim: the fall is negative and adds nothing
-    budget = drift.window_budget(31.5, 2.8, 32.0, [32.4, 33.9])
+    budget = drift.window_budget(31.5, 2.8, 32.0, [32.4, 33.9], spread_rise=0.3, spread_fall=0.1)
     assert budget["budget_fall_mhz"] == pytest.approx(-0.4)
     assert budget["budget_sum_mhz"] == pytest.approx(2.8 + 1.9 + 0.4)
 
