@@ -37,8 +37,8 @@ HOLD_LIMITS = {"bw_signed_mhz": (0.0, 36.0), "flatness_db": (None, 3.0), "gain_d
 BAND_LOW_MHZ, BAND_HIGH_MHZ = 28.3, 36.0
 
 # Largest amounts by which a sample's rise and fall exceeded the nominal part's in the
-# ten-sample run at tt
-SAMPLE_RISE_MHZ, SAMPLE_FALL_MHZ = 1.22, 0.22
+# ten-sample runs at tt (1.15 and 0.47 MHz, both in sample 2), rounded up
+SAMPLE_RISE_MHZ, SAMPLE_FALL_MHZ = 1.2, 0.5
 
 
 class DriftError(Exception):

@@ -24,11 +24,12 @@ let trim_q_step = 0
 
 * Q code target and flatness edge
 * The held band must stay within 28.3 to 36 MHz over the hold window. A trim lands within half
-* a Q step (about 1.45 MHz) of the target, the held bandwidth then rises up to 1.4 MHz more
-* than it falls, and mismatch adds up to 1.2 MHz to the rise, so the target sits below the
-* middle of the band, with about 0.8 MHz of room at each edge in the drift bench's budget.
+* a Q step (about 1.45 MHz) of the target, the held bandwidth then rises up to 1.4 MHz and
+* falls up to 0.4 MHz, and mismatch adds up to 1.2 MHz to the rise and 0.5 MHz to the fall,
+* so the target sits below the middle of the band, with about 0.7 MHz of room at each edge
+* in the drift bench's budget.
 * No code narrower than the flatness edge (3 dB at 890 or 910 MHz) is taken.
-let trim_target = 31.1e6
+let trim_target = 31.3e6
 let trim_floor = 28.3e6
 let trim_sbw_lo = 0
 let trim_sbw_hi = 0

@@ -123,8 +123,8 @@ that covers it now.
        corner saw it.
      - serious
      - ff_hot is a corner of every row. The input pair runs at 1.2 mA a side, each buffer
-       follower at 4 mA and each array tail unit at 40 uA, and ff_hot gives 14.3 dB on the
-       extracted core, for 29.3 mW at tt.
+       follower at 4 mA and each array tail unit at about 62 uA at 27 C (set by
+       ``bisq_tailbias``), and ff_hot gives @@T2
      - every row at ff_hot
    * - T3
      - Passives crossed against transistors set the input tail's margin (0.13 V at ss,
@@ -285,3 +285,128 @@ was done about it.
        but that sample sits on the trim's code boundary and read 33.17 MHz in another
        build, so it is printed, held by no row, and listed in ``signoff/pending``.
      - ``drift`` (``window_flatness_mismatch``, and ``window_bw_mhz`` in each sample)
+
+Review of the held trim and the redrawn tank
+--------------------------------------------
+
+Two reviewers read the design as landed (the tail bias, the drift bench, the redrawn tank
+wiring and its reduction), ran hand calculations on its extraction and scratch reruns of
+``drift``, ``shifter``, ``ac`` and ``noise``. Their findings are below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - The trim kept the code nearest 32.4 MHz with a step of about 2.8 MHz, and the held
+       bandwidth rose 2.7 to 3.5 MHz to 47 C, so a part that trimmed high in its step passed
+       36 MHz (36.07 MHz in one mismatch sample, 35.91 MHz at 47 C and 1.71 V on the nominal
+       devices), and the pending entry blamed the extraction.
+     - serious
+     - The tail's rise went from 1.64 to 1.75 between 7 and 47 C, which flattens the held
+       band, and the trim's target went to 31.1 MHz from the budget that ``drift`` prints at
+       each corner. The row on the held bandwidth under mismatch is back and its 'tool:'
+       entry is gone. @@P1
+     - ``drift`` at the window's four corners and edges (rows ``window_bandwidth`` and
+       ``window_bandwidth_mismatch``)
+   * - P2
+     - The window's corners were not run, and the tail ceiling rose about 7.5 % per 0.1 V
+       while the rise fell 5.3 %, so at 47 C and 1.71 V the rise was already clipped.
+     - serious
+     - ``drift`` holds the four corners of the window beside the middles of its edges. The
+       ceiling now comes from a reference of its own that falls with the supply and with
+       temperature, about 6 % per 0.1 V and 1 % a kelvin, and stays 1.63 times the rise or
+       more over the window at tt, ss and ff. ``tailbias`` prints the ceiling and the
+       crossover temperature at 1.71, 1.8 and 1.89 V. @@P2
+     - ``drift`` and ``tailbias`` at every corner, ``tailbias`` in ten mismatch samples
+   * - P3
+     - One small master sets every array tail, so its mismatch moves all 63 units at once.
+     - moderate
+     - None for the rows, which ten samples of ``ac`` at ff_cold showed with room. The
+       tail bias's own samples spread the tail current at 27 C from 77.6 to 110.9 uA, and
+       the ceiling's margin over the rise fell to 1.03 in the sample with the most current,
+       so the ceiling was widened and steepened with temperature until the worst of ten
+       samples kept 1.34.
+     - ``tailbias`` and ``drift`` in ten mismatch samples at tt
+   * - P4
+     - Bias noise under a 3.3 MHz pole modulates the enhancement, estimated at -62 dBc in
+       1 MHz, and no bench saw it.
+     - moderate
+     - 25 um of poly and 22 pF between vbt and the 320/2 sink's gate in ``bisq_bias`` put
+       a pole at 0.17 to 0.26 MHz ahead of the master, not on vbq. The ``amnoise`` bench
+       prints the AM sidebands from 1 kHz to 1 MHz, flicker included. @@P4
+     - ``amnoise`` at every corner, and ``codestep`` at tt
+   * - P5
+     - ``tank_resistance`` stopped at the MIMs' tank-side plates, while on the plate side
+       the extraction had 96 ohm a side for bit 0, most of it one resistor that Magic lumped
+       at the switch stripe, and the bits on cost 8 to 10 % of the coil's loss.
+     - serious
+     - The bench carries each bit's loop through its plate wiring, switch contacts and the
+       switch's Ron at the corner, and a row holds the bits on at the trimmed code to 3 % of
+       the coil's loss. The switches are 6.6 um fingers fed along their length, whose
+       middle cut removes the lumped artefact (3.8 ohm a plate by hand, 2.6 ohm extracted
+       for bit 0), and the p and n plates carry equal junctions. @@P5
+     - ``tank_resistance`` (row ``bank_loop_loss``) at every corner
+   * - P6
+     - The reduction shorted ls_p and ls_n, about 27 ohm loss-equivalent to the gates, and
+       keeping them moved ss_hot's frequency reserve to the row's limit.
+     - moderate
+     - @@P6
+     - every bench
+   * - P7
+     - One typical wiring extraction served every corner, while the kit's high corner raises
+       a via about 2.6 times.
+     - moderate
+     - @@P7
+     - ``make wiring-corners``, recorded in the wiring corner notes, and a 'tool:' row in
+       ``signoff/pending``
+
+Review of the changed plan for the held margin
+----------------------------------------------
+
+One reviewer, who had only the specification and the changed plan, worked cases through the
+trim, the tank wiring, holding the trim and calibration's third step. The cases keep that
+review's names, which are not those of the first review at the top of this page.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Half a Q step either side, a rise to 47 C of up to 3.5 MHz, a fall to 7 C of about
+       0.8 MHz and the sample spread used 7.4 MHz of the 7.7 MHz band at ss, so no one
+       target held both edges with room.
+     - serious
+     - The steeper tail rise took most of the slope out of the held band, so the sum at
+       each corner is well inside the band, and the target was chosen from it. @@R1
+     - ``drift`` (the ``budget_*`` figures) at every corner and in ten samples
+   * - R2
+     - A slow pole on vbq would leave the tails low after a wake-up and after a code step.
+     - serious
+     - The filter sits between vbt and the sink's gate, ahead of the low-impedance master,
+       and vbq keeps its 22 pF and the diode's conductance. @@R2
+     - ``codestep`` at tt; the wake-up row comes with standby
+   * - R4
+     - A four-bit bank with two codes of reserve needs a step of at least 9.1 MHz (about
+       12.5 MHz at ss), so with the held centre's drift the error at ss is at least
+       9.75 MHz.
+     - serious
+     - @@R4
+     - ``drift`` (``window_centre_error``, ``window_centre_drift_mhz``) and ``ac``
+       (``absorbed_ff``) at every corner
+   * - R5
+     - A 10 % budget for the bank's loops eats the threshold's room.
+     - serious
+     - The row is 3 % of the coil's loss at 27 C (about 41 uS), judged at every corner with
+       that corner's Ron. @@R5
+     - ``tank_resistance`` (row ``bank_loop_loss``)
