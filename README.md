@@ -218,7 +218,7 @@ The `fingers` bench checks the merge. At each corner it takes the operating poin
 
 ## Drift
 
-A receiver trims once and then holds its codes while temperature and supply drift, so the codes found at 27 C and 1.8 V must hold every ac row from 7 to 47 C at 1.8 V and from 1.71 to 1.89 V at 27 C. The `drift` bench (`benches/drift.py`) trims at 27 C and 1.8 V with the corner's own process and passives, then holds those codes at the four edges of that window, at the trim point and at the corner's own temperature and supply, with the code pins driven at the held supply. Every point is a deck of its own, made from the corner's header with its temperature and supply replaced. The response and the search for the first growing Q code are the `ac` bench's own (`benches/response.ctl` and `benches/margin.ctl`), so the two benches cannot drift apart.
+A receiver trims once and then holds its codes while temperature and supply drift, so the codes found at 27 C and 1.8 V must hold every ac row over the hold window, 7 to 47 C and 1.71 to 1.89 V. The `drift` bench (`benches/drift.py`) trims at 27 C and 1.8 V with the corner's own process and passives, then holds those codes at the window's four corners, at the middles of its four edges, at the trim point and at the corner's own temperature and supply, with the code pins driven at the held supply. Every point is a deck of its own, made from the corner's header with its temperature and supply replaced. The response and the search for the first growing Q code are the `ac` bench's own (`benches/response.ctl` and `benches/margin.ctl`), so the two benches cannot drift apart.
 
 | Figure | Meaning |
 |---|---|
@@ -228,30 +228,39 @@ A receiver trims once and then holds its codes while temperature and supply drif
 | `centre_POINT_mhz`, `centre_error_POINT_mhz` | peak of the held response and its distance from 900 MHz |
 | `q_unstable_POINT` | first growing Q code at that point, 64 where none up to 63 grows |
 | `q_margin_POINT_codes` | first growing code less the held code, zero or less where the held code grows |
-| `window_bw_mhz` | widest held bandwidth of the four edges, or the most negative where any edge grows |
-| `window_flatness_db`, `window_gain_db`, `window_centre_error_mhz`, `window_q_margin_codes` | worst of the four edges in the direction that each row judges |
+| `window_bw_mhz` | widest held bandwidth of the eight window points, or the most negative where any grows |
+| `window_flatness_db`, `window_gain_db`, `window_centre_error_mhz`, `window_q_margin_codes` | worst of the eight window points in the direction that each row judges |
+| `window_centre_drift_mhz` | largest distance of a held peak from the trim point's peak |
+| `budget_step_mhz` | bandwidth between the two Q codes that bracket the trim's target |
+| `budget_rise_mhz`, `budget_fall_mhz` | widest held bandwidth less the trimmed one, and the trimmed one less the narrowest |
+| `budget_spread_mhz` | extra rise and fall that mismatch adds, from the ten-sample runs at tt |
+| `budget_sum_mhz`, `budget_band_mhz` | the step, rise, fall and spread together, against the 7.7 MHz between 28.3 and 36 MHz |
+| `budget_room_low_mhz`, `budget_room_high_mhz` | room at each edge of the band for a trim that lands at the far end of its step |
 
-POINT is `cold` (7 C), `hot` (47 C), `low` (1.71 V), `high` (1.89 V), `trim` (27 C and 1.8 V) or `corner`. The rows below judge the window figures at every corner. The trim and corner points gate nothing.
+POINT is `cold_low`, `cold_high`, `hot_low` or `hot_high` (the window's corners, 7 or 47 C at 1.71 or 1.89 V), `cold` or `hot` (7 or 47 C at 1.8 V), `low` or `high` (1.71 or 1.89 V at 27 C), `trim` (27 C and 1.8 V) or `corner`. The rows below judge the window figures at every corner. The trim and corner points gate nothing.
 
 | Row | Figure | Limit |
 |---|---|---|
 | window_bandwidth | drift.window_bw_mhz | at most 36 MHz |
+| window_bandwidth_mismatch | drift.window_bw_mhz, ten mismatch samples at tt | at most 36 MHz |
 | window_flatness | drift.window_flatness_db | at most 3 dB |
+| window_flatness_mismatch | drift.window_flatness_db, ten mismatch samples at tt | at most 3 dB |
 | window_gain | drift.window_gain_db | at least 10 dB |
 | window_centre_error | drift.window_centre_error_mhz | at most 8 MHz |
 | window_q_margin | drift.window_q_margin_codes | at least 1 |
-| window_flatness_mismatch | drift.window_flatness_db, ten mismatch samples at tt | at most 3 dB |
 | q_threshold | ac.q_unstable | at most 61, so that calibration can count two codes above the threshold |
 
 `make drift` runs the bench at all five corners into `build/drift`. A bandwidth is signed by the same phase test that the margin search uses, because an AC analysis shows a growing resonance with the same magnitude as a decaying one.
 
 ### Array tail bias
 
-The tank's loss follows the coil's metal (3.5e-3 a kelvin, `coil_tc` in `spice/bisq_coil.spice`), while a cell's conductance at a constant tail current falls as the temperature rises. The array's tails are therefore biased by `bisq_tailbias`. A 12/0.5 PMOS from vbp holds an 8/2 NMOS diode near its zero-temperature-coefficient point, two poly resistors divide that voltage to about 0.6 V, and a 48/2 NMOS biased there carries a current that rises about 1.2 % a kelvin near 27 C (scratch operating points of the two bias blocks at tt, as are the other slopes in this paragraph). A supply sense (60 um of poly into a 60/2 NMOS diode) pulls the divider down, so the current falls about 5 % for each 0.1 V of supply, which cancels the core's own rise of Q with the supply. A clamp built of mirrors passes the smaller of the rising current and a ceiling taken from the supply sense, so the current stops rising near 75 C at 1.8 V and near 47 C at 1.62 V, where the tails would otherwise leave saturation. In `bisq_bias`, an L 2 NMOS sink on vbt draws the array's tail master, and the cell-gate replica's sink is fed from the same supply sense. The block runs from vbp, so it needs no start-up of its own.
+The tank's loss follows the coil's metal (3.5e-3 a kelvin, `coil_tc` in `spice/bisq_coil.spice`), while a cell's conductance at a constant tail current falls as the temperature rises. The array's tails are therefore biased by `bisq_tailbias`. A 12/0.5 PMOS from vbp holds an 8/2 NMOS diode near its zero-temperature-coefficient point, two poly resistors divide that voltage to about 0.57 V, and a 70.5/2 NMOS biased there carries a current that rises about 1.4 % a kelvin near 27 C, 1.75 times from 7 to 47 C at tt. A supply sense (60 um of poly into a 60/2 NMOS diode) pulls the divider down, so the current falls about 5 % for each 0.1 V of supply, which cancels the core's own rise of Q with the supply. A clamp built of mirrors passes the smaller of the rising current and a ceiling. The ceiling has a reference of its own, fed from vbp, which copies of the supply sense and of the rise device pull down, so it falls about 6 % per 0.1 V of supply and about 1 % a kelvin. It stands at least 1.6 times above the rise over the hold window, and the rise meets it near 70 C, so that at 85 C and 1.62 V it holds the unit tails out of triode. In `bisq_bias`, an L 2 NMOS sink on vbt draws the array's tail master through 25 um of poly and 22 pF, which filter the tail bias's noise below about 0.2 MHz ahead of the master and leave the decoupled vbq as fast as before. The block runs from vbp, so it needs no start-up of its own.
 
-The `tailbias` bench runs the block alone into a copy of the sink at 7, 27 and 47 C and prints `rise_ratio`, the sink's current at 47 C over that at 7 C, which the row `tail_rise` holds to at least 1.62 at 1.8 V. A unit tail carries about 62 uA at 27 C and 1.8 V at tt, in a scratch operating point.
+The `tailbias` bench runs the block alone into a copy of the sink at 7, 27 and 47 C and prints `rise_ratio`, the sink's current at 47 C over that at 7 C, which the row `tail_rise` holds to at least 1.62 at 1.8 V. A second copy of the block, held on its ceiling, gives the ceiling itself, and the bench prints the ceiling at 47 C, the crossover temperature and the ceiling's smallest margin over the rise from 7 to 47 C, each at 1.71, 1.8 and 1.89 V. The `headroom` bench reads every current source of the two bias blocks, and the clamp's comparator wherever it carries current.
 
-The datasheet's hold-window table, from `make hold-window`, gives the temperatures and supplies over which a trim made at 27 C and 1.8 V holds every `ac` row at each process. Outside that window the radio must trim again.
+The `amnoise` bench estimates what .noise and a transient cannot show, the amplitude modulation that the tail bias's noise puts on the carrier. It runs .noise on vbq at the trimmed codes, turns it into relative tail current noise with a unit tail's gm/Id, and takes the gain's sensitivity to the tail current from two ac runs with 1 % more current in the vbt diode. `am_noise_dbc` is the power of the AM sidebands against the carrier from modulation at offsets from 1 kHz to 1 MHz, flicker included. It gates nothing.
+
+The datasheet's hold-window table, from `make hold-window`, gives the temperatures and supplies over which a trim made at 27 C and 1.8 V holds every `ac` row at each process, at both supply edges and both temperature edges of the window. Outside that window the radio must trim again.
 
 ## Crossings
 
