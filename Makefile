@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CORE_CELLS := bisq_input bisq_shifter bisq_negcell bisq_capbank
 
 .PHONY: all netlists layout extract layout-png model model-records fault-model pytest signoff test codestep \
-	crossings crossings-corners crossings-coupling drift datasheet-runs datasheet-plots hold-window logic flow clean
+	wiring-corners crossings crossings-corners crossings-coupling drift datasheet-runs datasheet-plots hold-window logic flow clean
 
 all: netlists
 
@@ -41,7 +41,7 @@ build/layout/bisq_core.mag: $(wildcard layout/*.tcl)
 # shorts it elsewhere, because the whole core with resistance made one ac run take over
 # 15 minutes. Fingers are then merged as the schematic draws them (W and nf of a device),
 # because some 660 separate fingers made transients more than ten times slower.
-TANK_NETS := tank_p tank_n 'xbank_plate_*'
+TANK_NETS := tank_p tank_n 'xbank_plate_*' ls_p ls_n
 
 extract: build/extracted/bisq_core_merged.spice
 
@@ -53,6 +53,50 @@ build/extracted/bisq_core_reduced.spice: build/extracted/bisq_core.spice flow/re
 
 build/extracted/bisq_core_merged.spice: build/extracted/bisq_core_reduced.spice flow/merge_fingers.py
 	python3 flow/merge_fingers.py $< $@
+
+# The core extracted in Magic's high and low resistance styles, each simulated at the corner
+# that uses those resistances, beside the typical style and the sign-off's own extraction at
+# the same corners, because the sign-off simulates one extraction at every corner. It gates
+# nothing: signoff sim's verdict on a row is ignored (-), and the table, which fails on a
+# figure that a run did not print, is written to build/wiring_corners/table.md.
+WIRING := build/wiring_corners
+WIRING_STYLES := typical hrhc lrlc
+style_typical := ngspice()
+style_hrhc := ngspice(hrhc)
+style_lrlc := ngspice(lrlc)
+
+wiring-corners: netlists extract $(WIRING_STYLES:%=$(WIRING)/%.toml) $(WIRING_STYLES:%=$(WIRING)/%/tank_resistance.txt)
+	python3 benches/tank_resistance.py > $(WIRING)/signoff_tank_resistance.txt
+	rm -rf $(WIRING)/sim
+	-signoff sim signoff/bisq.toml ac noise --corner ss_hot,ff_hot --samples 0 -j 2 --out $(WIRING)/sim/signoff
+	-signoff sim $(WIRING)/typical.toml ac noise --corner ss_hot,ff_hot --samples 0 -j 2 --out $(WIRING)/sim/typical
+	-signoff sim $(WIRING)/hrhc.toml ac noise --corner ss_hot --samples 0 -j 2 --out $(WIRING)/sim/hrhc
+	-signoff sim $(WIRING)/lrlc.toml ac noise --corner ff_hot --samples 0 -j 2 --out $(WIRING)/sim/lrlc
+	python3 flow/wiring_corners.py table --out $(WIRING)/table.md \
+		$(foreach run,signoff typical hrhc,--column $(run):$(WIRING)/sim/$(run):ss_hot) \
+		$(foreach run,signoff typical lrlc,--column $(run):$(WIRING)/sim/$(run):ff_hot) \
+		--wiring signoff:$(WIRING)/signoff_tank_resistance.txt \
+		$(foreach style,$(WIRING_STYLES),--wiring $(style):$(WIRING)/$(style)/tank_resistance.txt)
+
+.SECONDARY: $(foreach style,$(WIRING_STYLES),$(addprefix $(WIRING)/$(style)/,bisq_core.spice \
+	bisq_core_reduced.spice bisq_core_merged.spice))
+
+$(WIRING)/%/bisq_core.spice: build/layout/bisq_core.mag build/extracted/bisq_core.spice flow/wiring_corners.py
+	@mkdir -p $(@D)
+	python3 flow/wiring_corners.py extract --gds build/layout/bisq_core.gds --cell bisq_core --style '$(style_$*)' \
+		--reference build/extracted/bisq_core.spice --rcfile $(MAGICRC) --keep $(TANK_NETS) --work $(@D) --out $@
+
+$(WIRING)/%/bisq_core_reduced.spice: $(WIRING)/%/bisq_core.spice flow/reduce_wiring.py
+	python3 flow/reduce_wiring.py $< $@ $(TANK_NETS)
+
+$(WIRING)/%/bisq_core_merged.spice: $(WIRING)/%/bisq_core_reduced.spice flow/merge_fingers.py
+	python3 flow/merge_fingers.py $< $@
+
+$(WIRING)/%/tank_resistance.txt: $(WIRING)/%/bisq_core_reduced.spice benches/tank_resistance.py
+	python3 benches/tank_resistance.py $< > $@
+
+$(WIRING)/%.toml: $(WIRING)/%/bisq_core_merged.spice signoff/bisq.toml flow/wiring_corners.py
+	python3 flow/wiring_corners.py config --config signoff/bisq.toml --cell bisq_core --netlist $< --out $@
 
 # Picture of the drawn core for the datasheet, committed as doc/bisq_core_layout.png
 layout-png: build/layout/bisq_core.mag

@@ -17,6 +17,7 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 MOSFET = re.compile(r"^sky130_fd_pr__[np]fet_")
 PLATE = re.compile(r"^xbank_plate_([pn])(\d+)$")
 ARRAY_GATES = ("ls_p", "ls_n")
+INPUT_GATES = ("in_p", "in_n")
 SIDES = ("p", "n")
 
 
@@ -192,11 +193,30 @@ def measure(lines):
     return results
 
 
+def input_drains(lines):
+    """Loss-equivalent resistance from each coil port to the input pair's drains, with the
+    current shared over the drains by device width"""
+    resistors, _, transistors = read(lines)
+    if not resistors:
+        raise NetlistError("no wiring resistance, so the extraction holds capacitance only")
+    results = {}
+    for side in SIDES:
+        port = f"tank_{side}"
+        drains = [(end, width) for drain, gate, source, width in transistors if net(gate) in INPUT_GATES
+                  for end in (drain, source) if net(end) == port]
+        if not drains:
+            raise NetlistError(f"no input drains on {port}")
+        results[side] = resistances(resistors, port, {"input": drains})["input"][0]
+    return results
+
+
 def main(argv):
     path = pathlib.Path(argv[1]) if len(argv) > 1 else DEFAULT_NETLIST
     say(f"reading {path}")
     try:
-        results = measure(path.read_text().splitlines())
+        lines = path.read_text().splitlines()
+        results = measure(lines)
+        inputs = input_drains(lines)
     except (OSError, NetlistError) as error:
         print(f"tank_resistance: error: {error}", file=sys.stderr)
         return 1
@@ -211,6 +231,15 @@ def main(argv):
     print(f"r_bank_ohm = {max(banks):.4f}")
     print(f"r_array_drains_ohm = {max(results[('array', side)][0] for side in SIDES):.4f}")
     print(f"r_array_strap_ohm = {max(results[('array_strap', side)][0] for side in SIDES):.4f}")
+
+    # input pair's drains, each side and the larger over the smaller
+    for side in SIDES:
+        print(f"r_input_{side}_ohm = {inputs[side]:.4f}")
+    low, high = sorted(inputs.values())
+    if low <= 0:
+        print("tank_resistance: error: an input side has no wiring resistance", file=sys.stderr)
+        return 1
+    print(f"r_input_imbalance_pct = {100 * (high / low - 1):.2f}")
     return 0
 
 

@@ -25,6 +25,10 @@ namespace eval bisq_core {
     # MIMs and the strap under the unit array
     variable port_rise 22.0
 
+    # Metal4 columns that feed the shifters' tanks, and risers from the shifters' MIMs
+    variable column_width 2.0
+    variable riser_width 3.0
+
     # Supply trunks in um, outside every block
     variable vss_trunk {2 5}
     variable vdd_trunk {254 257}
@@ -153,6 +157,8 @@ proc bisq_core::draw {} {
     variable port_rise
     variable finger_offsets
     variable finger_width
+    variable column_width
+    variable riser_width
     variable vss_trunk
     variable vdd_trunk
     variable blocks
@@ -226,12 +232,46 @@ proc bisq_core::draw {} {
         connect $cell tank_p $tank_p_y
         connect $cell tank_n $tank_n_y
     }
-    foreach cell {bisq_array bisq_shifter} {
-        connect $cell ls_p $ls_p_y
-        connect $cell ls_n $ls_n_y
-    }
+    connect bisq_shifter ls_p $ls_p_y
+    connect bisq_shifter ls_n $ls_n_y
     connect bisq_array vss $vss_y
     connect bisq_array vdd $vdd_y
+
+    # Shifter lines: a metal4 riser from each coupling MIM's top plate to its line, the line
+    # doubled on metal4 between the shifter's tank columns, and a wide drop with four cuts
+    # into the array's pin. The MIM's pin and its single vias put about 10 ohm, and the
+    # line and drop 11 to 15 ohm, between each MIM and the array's strap.
+    set columns {}
+    foreach net {tank_p tank_n} {
+        lassign [at bisq_shifter $net] x1 - x2 -
+        lappend columns [expr {($x1 + $x2) / 2.0}]
+    }
+    lassign [at bisq_shifter ls_n] x1 - x2 -
+    set ls_n_riser [expr {($x1 + $x2) / 2.0}]
+    foreach net {ls_p ls_n} y [list $ls_p_y $ls_n_y] {
+        lassign [at bisq_shifter $net] x1 - x2 pin_top
+        set x [expr {($x1 + $x2) / 2.0}]
+        rect metal4 [expr {$x - $riser_width / 2.0}] [expr {$pin_top - 5.0}] \
+            [expr {$x + $riser_width / 2.0}] [expr {$y + 0.4}]
+
+        # ls_p's doubling stops short of ls_n's riser, which crosses it
+        set starts [list $ls_x1]
+        set ends {}
+        foreach column [lsort -real $columns] {
+            lappend ends [expr {$column - $column_width / 2.0 - 0.3}]
+            lappend starts [expr {$column + $column_width / 2.0 + 0.3}]
+        }
+        lappend ends [expr {$ls_n_riser + ($net eq "ls_p" ? -1 : 1) * ($riser_width / 2.0 + 0.3)}]
+        foreach start $starts end $ends {
+            rect metal4 $start [expr {$y - 0.4}] $end [expr {$y + 0.4}]
+            rect via3 [expr {$start + 0.2}] [expr {$y - 0.3}] [expr {$end - 0.2}] [expr {$y + 0.3}]
+        }
+
+        lassign [at bisq_array $net] x1 y1 x2 -
+        rect metal2 $x1 [expr {$y - 0.4}] $x2 [expr {$y1 + 1.0}]
+        box [um [expr {$x1 + 0.1}]] [um [expr {$y - 0.35}]] [um [expr {$x2 - 0.1}]] [um [expr {$y + 0.35}]]
+        sky130::via2_draw
+    }
 
     # Top channel: the bank's supplies
     puts "bisq_core: top channel"
@@ -277,7 +317,6 @@ proc bisq_core::draw {} {
     # 13 ohm in series with the follower gates. The tank_p column stops under the
     # tank_n band and meets the tank_p finger above it, which is extended down.
     puts "bisq_core: shifter tank feeds"
-    set column_width 2.0
     set tank_n_low [lindex [band tank_n] 1]
     foreach net {tank_p tank_n} {
         lassign [at bisq_shifter $net] x1 - x2 pin_top
@@ -300,6 +339,44 @@ proc bisq_core::draw {} {
         rect metal5 [expr {min($x - 1.5, $finger - $finger_width / 2.0)}] [expr {$column_top - 3.6}] \
             [expr {$finger + $finger_width / 2.0}] $finger_bottom
         rect via4 [expr {$x - 0.9}] [expr {$column_top - 3.2}] [expr {$x + 0.9}] [expr {$column_top - 0.2}]
+    }
+
+    # Input pair tank feeds: each half leaves the finger of its own net nearest the array's
+    # middle, so that the two are mirror images, and runs east on a metal5 bus in the middle
+    # channel, tank_p below tank_n. tank_p drops onto its taps on metal5, and tank_n on
+    # metal4 under the tank_p bus. The channel lines alone put about 20 ohm, and 5 ohm more
+    # on tank_n than on tank_p, between the coil ports and the pair's drains.
+    puts "bisq_core: input tank feeds"
+    set pair_x [expr {$input_x + $bisq_input::x0}]
+    set pair_y [expr {$front_y + $bisq_input::y0}]
+    set tap_half [expr {$bisq_input::tap_width / 2.0}]
+    set feed_bus [list tank_p [list [expr {$vss_y - 0.8}] [expr {$vss_y + 4.2}]] \
+        tank_n [list [expr {$vss_y + 5.8}] [expr {$vss_y + 10.8}]]]
+    foreach net {tank_p tank_n} side {-1 1} {
+        lassign [dict get $feed_bus $net] bus_low bus_high
+        lassign [dict get $bisq_input::tracks $net] tap_low tap_high
+        set tap_low [expr {$pair_y + $tap_low}]
+        set tap_high [expr {$pair_y + $tap_high}]
+        set taps [lmap offset [dict get $bisq_input::taps $net] {expr {$pair_x + $offset}}]
+        set finger [expr {$middle + $side * [lindex $finger_offsets 0]}]
+        rect metal5 [expr {$finger - $finger_width / 2.0}] $bus_low \
+            [expr {$finger + $finger_width / 2.0}] $finger_bottom
+        rect metal5 [expr {$finger - $finger_width / 2.0}] $bus_low \
+            [expr {[lindex $taps end] + $tap_half + $via_margin}] $bus_high
+        foreach x $taps {
+            set x1 [expr {$x - $tap_half}]
+            set x2 [expr {$x + $tap_half}]
+            rect via3 [expr {$x1 + 0.2}] [expr {$tap_low + 0.1}] [expr {$x2 - 0.2}] [expr {$tap_high - 0.1}]
+            if {$net eq "tank_p"} {
+                rect metal4 $x1 $tap_low $x2 $tap_high
+                rect via4 $x1 $tap_low $x2 $tap_high
+                rect metal5 [expr {$x1 - $via_margin}] [expr {$tap_low - $via_margin}] \
+                    [expr {$x2 + $via_margin}] $bus_low
+            } else {
+                rect metal4 $x1 $tap_low $x2 [expr {$bus_high - 0.6}]
+                rect via4 $x1 [expr {$bus_low + 0.6}] $x2 [expr {$bus_high - 0.6}]
+            }
+        }
     }
 
     # Feed the array's vdd strap from the east trunk as well

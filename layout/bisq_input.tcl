@@ -5,6 +5,15 @@ namespace eval bisq_input {
     variable x0 45.0
     variable y0 24.5
     variable cells {}
+
+    # Drain and tail tracks on metal2, as y spans about the pair centre
+    variable tracks {tank_n {1.2 2.4} tank_p {-0.6 0.6} tail {-2.4 -1.2}}
+
+    # Metal3 taps on the drain tracks, as x offsets from the pair centre, where the core
+    # lands its tank feeds. Each side's taps are mirrored about the centre, and the two
+    # sides interleave, so that a metal5 and a metal4 feed never share a column.
+    variable taps {tank_p {-22 -6 6 22} tank_n {-26 -10 10 26}}
+    variable tap_width 3.0
 }
 
 proc bisq_input::um {value} {
@@ -71,6 +80,9 @@ proc bisq_input::pin {name layer x1 y1 x2 y2} {
 
 proc bisq_input::draw {} {
     variable cells
+    variable tracks
+    variable taps
+    variable tap_width
     set cells {}
     catch {cellname delete bisq_input}
     cellname create bisq_input
@@ -85,9 +97,7 @@ proc bisq_input::draw {} {
     set order "[string repeat ABBA 12]AB"
 
     # Run drain and tail tracks
-    set track(tank_n) {1.2 2.4}
-    set track(tank_p) {-0.6 0.6}
-    set track(tail) {-2.4 -1.2}
+    array set track $tracks
     rect metal2 -32.94 1.2 35.8 2.4
     rect metal2 -35.8 -0.6 32.94 0.6
     rect metal2 -37.2 -2.4 37.2 -1.2
@@ -104,6 +114,16 @@ proc bisq_input::draw {} {
         }
         lassign $track($net) low high
         cut via1 [expr {$x - 0.13}] [expr {$low + 0.05}] [expr {$x + 0.13}] [expr {$high - 0.05}]
+    }
+
+    # Tap the drain tracks for the core's tank feeds
+    dict for {net offsets} $taps {
+        lassign $track($net) low high
+        foreach x $offsets {
+            set half [expr {$tap_width / 2.0}]
+            rect metal3 [expr {$x - $half}] $low [expr {$x + $half}] $high
+            cut via2 [expr {$x - $half + 0.15}] [expr {$low + 0.15}] [expr {$x + $half - 0.15}] [expr {$high - 0.15}]
+        }
     }
 
     # Short the dummy gates to the tail

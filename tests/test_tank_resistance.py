@@ -12,8 +12,8 @@ MIM = "sky130_fd_pr__cap_mim_m3_1"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 
 
-def core(fixed_p=1.0, fixed_n=2.0, extra=()):
-    """A tank with one fixed MIM, one bank bit and one array device a side"""
+def core(fixed_p=1.0, fixed_n=2.0, extra=(), input_p=2.0, input_n=2.5):
+    """A tank with one fixed MIM, one bank bit, one array device and one input device a side"""
     return [
         ".subckt bisq_core tank_p tank_n",
         f"Rw0 tank_p tank_p__a {fixed_p}",
@@ -27,6 +27,10 @@ def core(fixed_p=1.0, fixed_n=2.0, extra=()):
         f"X2 tank_n__b xbank_plate_n0__x1 {MIM} l=5 w=5",
         f"X3 tank_p__c ls_n tail tail {PFET} l=0.35 w=2 nf=1",
         f"X4 tank_n__c ls_p tail tail {PFET} l=0.35 w=2 nf=1",
+        f"Rw6 tank_p tank_p__d {input_p}",
+        f"Rw7 tank_n tank_n__d {input_n}",
+        f"X5 tank_n__d in_p input_tail input_tail {PFET} l=0.35 w=5 nf=1",
+        f"X6 tank_p__d in_n input_tail input_tail {PFET} l=0.35 w=5 nf=1",
         *extra,
         ".ends bisq_core",
     ]
@@ -118,3 +122,41 @@ def test_missing_array_fails(capsys, tmp_path):
     path.write_text("\n".join(lines) + "\n")
     assert tank_resistance.main(["tank_resistance.py", str(path)]) == 1
     assert "no array" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("input_p, input_n", [(2.0, 2.5), (2.5, 2.0)])
+def test_input_drains_each_side_and_imbalance(capsys, tmp_path, input_p, input_n):
+    values = figures(capsys, core(input_p=input_p, input_n=input_n), tmp_path)
+    assert values["r_input_p_ohm"] == pytest.approx(input_p)
+    assert values["r_input_n_ohm"] == pytest.approx(input_n)
+    assert values["r_input_imbalance_pct"] == pytest.approx(25.0)
+
+
+@pytest.mark.parametrize("near, far, loss", [(5, 15, 0.25 ** 2 * 1 + 0.75 ** 2 * 3),
+                                             (15, 5, 0.75 ** 2 * 1 + 0.25 ** 2 * 3)])
+def test_input_drains_share_the_current_by_width(near, far, loss):
+    lines = [
+        "Rw0 tank_p tank_p__near 1",
+        "Rw1 tank_p tank_p__far 3",
+        "Rw2 tank_n tank_n__a 1",
+        f"X0 tank_p__near in_n tail tail {PFET} l=0.35 w={near} nf=1",
+        f"X1 tail in_n tank_p__far tail {PFET} l=0.35 w={far} nf=1",
+        f"X2 tank_n__a in_p tail tail {PFET} l=0.35 w=5 nf=1",
+    ]
+    assert tank_resistance.input_drains(lines)["p"] == pytest.approx(loss)
+
+
+def test_missing_input_pair_fails(capsys, tmp_path):
+    lines = [line for line in core() if " in_p " not in line]
+    path = tmp_path / "core.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert tank_resistance.main(["tank_resistance.py", str(path)]) == 1
+    assert "no input drains on tank_n" in capsys.readouterr().err
+
+
+def test_unwired_input_drain_fails(capsys, tmp_path):
+    lines = core(extra=[f"X9 tank_p__island in_n input_tail input_tail {PFET} l=0.35 w=5 nf=1"])
+    path = tmp_path / "core.spice"
+    path.write_text("\n".join(lines) + "\n")
+    assert tank_resistance.main(["tank_resistance.py", str(path)]) == 1
+    assert "tank_p__island" in capsys.readouterr().err
