@@ -214,9 +214,8 @@ def main(argv):
     path = pathlib.Path(argv[1]) if len(argv) > 1 else DEFAULT_NETLIST
     say(f"reading {path}")
     try:
-        lines = path.read_text().splitlines()
-        results = measure(lines)
-        inputs = input_drains(lines)
+        results = measure(path.read_text().splitlines())
+        inputs = input_drains(path.read_text().splitlines())
     except (OSError, NetlistError) as error:
         print(f"tank_resistance: error: {error}", file=sys.stderr)
         return 1

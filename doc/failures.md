@@ -115,3 +115,15 @@ The two rows that hold the window under mismatch (ten samples at tt, each trimme
 ## Headroom bench blind to the new bias devices
 
 The `headroom` bench read only the current sources of the first bias block, so the new tail bias and the replica's sink chain could have left saturation unseen. It now also reads the sources of `bisq_tailbias` (xm1, xm4, xm5, xm10) and of the sink chain in `bisq_bias` (xm10, xm12), which sit 0.43 V or more above Vdsat at the five corners, so the row's figure did not move. The clamp's comparator is left out, because one side of it is in triode below the ceiling by design.
+
+## Input pair's drains fed from the ends of the channel lines
+
+The `tank_resistance` bench's figures for the input pair's drains gave 19.48 ohm on tank_p and 24.55 ohm on tank_n, 26 % apart, on the extraction of the core before the change below (`python3 benches/tank_resistance.py` on that build's reduced extraction). The drains reached the coil ports only through the middle channel's 0.8 um metal3 lines, which take the tank from the shifter's metal4 columns, and each drain track was fed from one end: tank_p at the pair's west end after about 88 um of line, tank_n at its east end after about 138 um. Each drain track now has four metal3 taps, fed over metal5 buses in the middle channel from the two fingers nearest the array's middle, tank_p on metal5 and tank_n on metal4 under the tank_p bus, so that the two sides are drawn alike. The bench then gave 2.646 and 2.585 ohm, 2.35 % apart (`signoff sim signoff/bisq.toml tank_resistance`).
+
+## Shifter lag over 14 degrees with the high-resistance wiring
+
+With the resistance of ls_p and ls_n kept in the extraction, the first five-corner run gave 13.23 degrees of shifter lag at ss_hot, against 12.92 degrees with it shorted (`signoff sim signoff/bisq.toml ac shifter noise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold --samples 0 -j 2`). The `shifter` bench on the core extracted in Magic's high-resistance style gave 15.05 degrees at ss_hot (`signoff sim build/wiring_corners/hrhc.toml shifter --corner ss_hot --samples 0`, after `make wiring-corners`). Each coupling MIM reached its channel line through its pin's single vias, about 10 ohm, and the lines ran on 0.8 um metal3 into the array's pins through single cuts, 11 to 15 ohm more, so that the gates lay 32.5 and 36.9 ohm, loss-equivalent, from the MIMs. Each MIM's top plate now rises on metal4 straight to its line, the lines are doubled on metal4, and they enter the array through four cuts, which leaves 20.0 and 22.4 ohm. The same runs then gave 12.86 degrees on the sign-off's extraction and 13.99 degrees in the high style at ss_hot. The rest lies in the array's 0.5 um metal3 straps and its 351 ohm gate contacts, and in the followers' tank feed. Scratch copies of the high-style extraction, before this change, with either the lines' wiring or the tank nets' wiring shorted each took about 1 degree off.
+
+## Bank out of range at ss_hot with the high-capacitance wiring
+
+`make wiring-corners` trims the core extracted in Magic's high style at frequency code 0 at ss_hot, with its peak at 899 MHz and 900 MHz outside the bank's range, so the `frequency_trim_range` and `frequency_reserve` rows miss there. That style gives the tank nets about 47 % more wiring capacitance than the typical one (864 against 586 fF on tank_p), about two bank steps. On the sign-off's extraction ss_hot trims at frequency code 2, the reserve row's limit, since ls_p and ls_n keep their resistance (code 3 before). A scratch copy of that extraction with all the lines' wiring shorted, apart from the gates' own contacts, still trimmed at code 2, so the lines' wiring does not decide it. No fix was made here, because the bank's step and range are being reworked, and the miss is listed in `signoff/pending`.
