@@ -15,7 +15,7 @@ netlists: $(NETLISTS) build/xschem/bisq_core.spice
 
 # Side of each square MIM of the bank's fixed pair in um, drawn by the bank's script and
 # written into the bank's netlist, for example make FIXED_MIM=13.5 netlists layout extract
-FIXED_MIM := 13.6
+FIXED_MIM := 13.3
 
 # The size is kept in a file that changes only with it, so that a new size redraws and
 # renetlists the bank.
@@ -88,7 +88,7 @@ style_hrhc := ngspice(hrhc)
 style_lrlc := ngspice(lrlc)
 
 wiring-corners: netlists extract $(WIRING_STYLES:%=$(WIRING)/%.toml) $(WIRING_STYLES:%=$(WIRING)/%/tank_resistance.txt)
-	python3 benches/tank_resistance.py > $(WIRING)/signoff_tank_resistance.txt
+	python3 benches/tank_resistance.py build/extracted/bisq_core_reduced.spice > $(WIRING)/signoff_tank_resistance.txt
 	rm -rf $(WIRING)/sim
 	-signoff sim signoff/bisq.toml ac noise --corner ss_hot,ff_hot --samples 0 -j 2 --out $(WIRING)/sim/signoff
 	-signoff sim $(WIRING)/typical.toml ac noise --corner ss_hot,ff_hot --samples 0 -j 2 --out $(WIRING)/sim/typical
