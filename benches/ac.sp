@@ -31,26 +31,6 @@ let q_margin_codes = margin_hi - trim_q
 let f_reserve_codes = min(trim_f, 15 - trim_f)
 print q_unstable q_margin_codes f_reserve_codes
 
-* capacitance across the tank that the bank can absorb with two frequency codes in reserve
-* The peak at code 2, the lowest such code, is brought down to 900 MHz by added capacitance
-* across the coil's 16 nH, at the trimmed Q code, which the margin search left altered.
-setplot const
-foreach bit 0 1 2 3 4 5
-  let code_v = vddc * (floor(trim_q / 2^$bit) - 2 * floor(trim_q / 2^($bit + 1)))
-  alter vq$bit dc = $&code_v
-end
-foreach bit 0 1 2 3
-  let code_v = vddc * (floor(2 / 2^$bit) - 2 * floor(2 / 2^($bit + 1)))
-  alter vf$bit dc = $&code_v
-end
-ac lin 801 700meg 1100meg
-let b_gain = db((v(out_p) - v(out_n)) / (v(in_p) - v(in_n)))
-let b_fpk = 0
-meas ac b_fpk max_at b_gain
-let absorb_peak_mhz = b_fpk / 1e6
-let absorbed_ff = 1e15 / (4 * pi^2 * 16e-9) * (1 / 900e6^2 - 1 / b_fpk^2)
-print absorb_peak_mhz absorbed_ff
-
 * coil series resistance at this corner's temperature, one half carrying the probe's current
 op
 let coil_r_ohm = 2 * 0.1 / abs(vcoil_probe#branch)

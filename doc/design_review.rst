@@ -402,8 +402,9 @@ review's names, which are not those of the first review at the top of this page.
        9.75 MHz.
      - serious
      - @@R4
-     - ``drift`` (``window_centre_error``, ``window_centre_drift_mhz``) and ``ac``
-       (``absorbed_ff``) at every corner
+     - ``drift`` (``window_centre_error``, ``window_centre_drift_mhz``) and
+       ``tank_resistance`` (``step_down_mhz``, ``step_up_mhz``, ``absorb_ff``) at every
+       corner
    * - R5
      - A 10 % budget for the bank's loops eats the threshold's room.
      - serious

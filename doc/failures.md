@@ -171,3 +171,15 @@ With the resistance of ls_p and ls_n kept in the extraction, the first five-corn
 ## Bank out of range at ss_hot with the high-capacitance wiring
 
 `make wiring-corners` trims the core extracted in Magic's high style at frequency code 0 at ss_hot, with its peak at 899 MHz and 900 MHz outside the bank's range, so the `frequency_trim_range` and `frequency_reserve` rows miss there. That style gives the tank nets about 47 % more wiring capacitance than the typical one (864 against 586 fF on tank_p), about two bank steps. On the sign-off's extraction ss_hot trims at frequency code 2, the reserve row's limit, since ls_p and ls_n keep their resistance (code 3 before). A scratch copy of that extraction with all the lines' wiring shorted, apart from the gates' own contacts, still trimmed at code 2, so the lines' wiring does not decide it. No fix was made here, because the bank's step and range are being reworked, and the miss is listed in `signoff/pending`.
+
+## Frequency search tied on a 2 MHz grid
+
+The trim's AC runs used a 2 MHz grid, and the frequency search keeps whichever of its last two codes peaks nearer 900 MHz, taking the higher one on a tie. With the finer bank, ties were common: at ff_cold the search kept code 13 (895.5 MHz) where code 12 peaked near 903.5 MHz, which left two codes of reserve instead of three, and with a 13.5 um fixed pair ss_hot trimmed 8.5 MHz low (scratch `tank_resistance` and `ac` runs on the bank's branch). The trim's runs now use the 0.5 MHz grid of the response measurement.
+
+## Frequency reserve at its limit at ss_hot
+
+With the shifter lines' resistance kept, the steeper tail rise and the 0.5 MHz grid, ss_hot trimmed to frequency code 2 with its peak at 900 MHz, so `frequency_reserve` read 2, its limit, while ff_cold sat at code 12 (`signoff sim signoff/bisq.toml ac` at the five corners). The fixed pair went from 13.6 to 13.3 um, which raises every corner's peak by about half a step, and the same run gave codes 3 (ss_hot) to 12 (ff_cold), three codes of reserve at both ends and centre errors of 3.5 MHz or less. The drawn core at 13.3 um passes DRC and LVS (`signoff run signoff/bisq_core.toml --only drc,lvs`).
+
+## Held bandwidth over 36 MHz under mismatch, resolved
+
+The held bandwidth's row under mismatch came back with the window's corners. With the 32.4 MHz target and the tail rise of 1.64, the ten samples at tt reached 36.57 MHz at 47 C and 1.71 V in sample 1, and the nominal part 35.91 MHz (`signoff sim signoff/bisq.toml drift --corner tt --samples 10`). The budget that the bench now prints put the nominal part at 6.33 of the 7.7 MHz band, with 0.32 MHz too little room at the top. The steeper rise (1.75) cut the held rise at tt from 2.32 to about 1 MHz, and the target went to 31.3 MHz, the middle of what the budgets at tt, ss_hot and ff_hot left once the samples' extra rise (up to 1.15 MHz) and fall (up to 0.47 MHz) were counted. @@MCRESULT
