@@ -3,6 +3,9 @@
 .include bisq_netlist.spice
 .include bisq_fixture.spice
 
+* select KLU, which ran the transients of this circuit about twice as fast as the sparse solver
+.options klu
+
 * -50 dBm available from 200 ohm, 4 mV peak differential EMF
 vin src 0 dc 0 ac 1 sin(0 4m 900meg)
 vcm src_cm 0 0

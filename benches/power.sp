@@ -2,6 +2,9 @@
 
 .include bisq_netlist.spice
 .include bisq_fixture.spice
+
+* select KLU, which ran the transients of this circuit about twice as fast as the sparse solver
+.options klu
 vin src 0 dc 0 ac 1
 vcm src_cm 0 0
 .save v(in_p) v(in_n) v(out_p) v(out_n) i(vdd)

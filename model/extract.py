@@ -168,11 +168,12 @@ def fit_small_signal(folder, q_codes, q_trim, f_trim, f_other, coil, instances, 
 
 def read_noise(path):
     """Names and the values at the middle frequency of a noise1 table."""
-    with open(path) as handle:
-        names = handle.readline().split()
-    freq, vectors = fit.read_wrdata(path)
+    # Drop the parts of each device's noise, which the fit never reads, because the kit's
+    # nfet_01v8 gives a -nan channel part for a bank switch that is on with no Vds, while
+    # ngspice still writes a finite total for that device.
+    freq, vectors = fit.read_wrdata(path, unused=fit.NOISE_PARTS)
     middle = fit.at_frequency(freq, np.arange(len(freq)), CENTRE)
-    return names[1:], {name: float(np.real(vectors[name][middle])) for name in vectors}
+    return list(vectors), {name: float(np.real(vectors[name][middle])) for name in vectors}
 
 
 def source_to_pins(parameters, freq=CENTRE):

@@ -75,10 +75,11 @@ def coil_resistance_at(path, resistance, temp):
 
 # ngspice wrdata tables
 
-def read_wrdata(path):
+def read_wrdata(path, unused=None):
     """Scale and vectors of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    A complex vector fills two columns under the same name."""
+    A complex vector fills two columns under the same name. Columns whose names match the
+    pattern unused are dropped before the values are checked."""
     with open(path) as handle:
         header = handle.readline().split()
         rows = [line.split() for line in handle if line.strip()]
@@ -91,6 +92,10 @@ def read_wrdata(path):
     if data.ndim != 2 or data.shape[1] != len(header):
         raise FitError(f"{path}: {data.shape[1] if data.ndim == 2 else '?'} columns under "
                        f"{len(header)} names")
+    if unused is not None:
+        kept = [column for column, name in enumerate(header) if column == 0 or not unused.search(name)]
+        header = [header[column] for column in kept]
+        data = data[:, kept]
     if not np.all(np.isfinite(data)):
         raise FitError(f"{path}: a value is not finite")
     vectors = {}

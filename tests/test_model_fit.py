@@ -83,6 +83,22 @@ def test_read_wrdata_fails_on_garble(tmp_path):
         fit.read_wrdata(empty)
 
 
+def test_read_wrdata_drops_unused_columns_before_the_finite_check(tmp_path):
+    table = tmp_path / "noise.txt"
+    table.write_text(" frequency onoise.m.x1 onoise.m.x1.id onoise_spectrum\n"
+                     " 9.0e8 2.0e-10 -nan 3.0e-9\n 9.1e8 2.5e-10 -nan 3.5e-9\n")
+    freq, vectors = fit.read_wrdata(table, unused=fit.NOISE_PARTS)
+    print("kept:", sorted(vectors))
+    assert sorted(vectors) == ["onoise.m.x1", "onoise_spectrum"]
+    assert list(vectors["onoise.m.x1"]) == [2.0e-10, 2.5e-10]
+    assert list(freq) == [9.0e8, 9.1e8]
+    with pytest.raises(FitError):
+        fit.read_wrdata(table)
+    table.write_text(" frequency onoise.m.x1 onoise.m.x1.id onoise_spectrum\n 9.0e8 nan 1.0e-10 3.0e-9\n")
+    with pytest.raises(FitError):
+        fit.read_wrdata(table, unused=fit.NOISE_PARTS)
+
+
 def test_at_frequency_needs_the_point():
     freq = np.array([880e6, 900e6, 920e6])
     assert fit.at_frequency(freq, np.array([1, 2, 3]), 900e6) == 2

@@ -200,19 +200,17 @@ Magic extracts every finger as its own device. The merge joins fingers that shar
 
 ## Tank wiring
 
-About 1 mA peak circulates between the coil and the tank capacitors for each 100 mV of differential swing, so every ohm in series with the capacitors is loss, and 1 ohm a side costs as much as 18 % more coil resistance. The core is therefore extracted with resistance, and `flow/reduce_wiring.py` keeps the wiring resistance of tank_p, tank_n and the bank's plates while it shorts the resistance of every other net, because the whole core with resistance made one `ac` run take over 15 minutes. Every net keeps its capacitance. The extraction that every bench simulates is the result, with its fingers merged.
+About 1 mA peak circulates between the coil and the tank capacitors for each 100 mV of differential swing, so every ohm in series with the capacitors is loss, and 1 ohm a side costs as much as 18 % more coil resistance. The core is therefore extracted with resistance, and `flow/reduce_wiring.py` keeps the wiring resistance of tank_p, tank_n, the bank's plates and the shifter outputs ls_p and ls_n, which carry the array's gate current, while it shorts the resistance of every other net, because the whole core with resistance made one `ac` run take over 15 minutes. Every net keeps its capacitance. The extraction that every bench simulates is the result, with its fingers merged.
 
-The `tank_resistance` bench reads that extraction and prints, for each coil port, the loss-equivalent resistance to each group of tank capacitors: the power lost in the wiring over the square of the current, with the current shared over the capacitors by their area (and over the array's drains by their width). It also prints the worst single point of each group. For the array it splits the figure into the strap and the fingers' own drain contacts, which it finds by joining every other node of the net to the port.
+The `tank_resistance` bench reads that extraction and prints, for each coil port, the loss-equivalent resistance to each group of tank capacitors: the power lost in the wiring over the square of the current, with the current shared over the capacitors by their area (and over the array's and the input pair's drains by their width). It also prints the worst single point of each group. For the array it splits the figure into the strap and the fingers' own drain contacts, which it finds by joining every other node of the net to the port.
 
-The values are from the clean-clone CI run.
+A bank bit that is on carries its share of the tank's current on past its MIMs, through the plate wiring, the switch's contacts and the switch's channel, so the bench also prints each bit's whole loop as a loss conductance, the loop resistance times the square of the MIM pair's susceptance at 900 MHz. The plate wiring and contacts come from the extraction, with the current shared over the MIMs by area and over the switch's fingers by width, and the switch's Ron from a replica of the switch at the corner's vdd with its plates at 0 V. The bench runs the trim at the corner, sums the bits that are on at the trimmed frequency code, and holds that sum against the coil's loss at 27 C (1.36 mS at 900 MHz). It also prints the sum with every bit on, the bank's steps about the trimmed code and the coil capacitance that the bank can absorb (see the datasheet's Frequency trim and coil capacitance).
 
-| Row | Figure | Limit | Value |
-|---|---|---|---|
-| tank_fixed_resistance | `r_fixed_ohm`, port to the fixed MIM pair, worse side | at most 0.5 ohm | 0.100 ohm |
-| tank_bank_resistance | `r_bank_ohm`, port to each bank bit's plates, worst bit and side | at most 0.5 ohm | 0.077 ohm |
-| tank_array_resistance | `r_array_strap_ohm`, port to the array's strap, worse side | at most 1 ohm | 0.271 ohm |
+@@TANKTABLE
 
-The same bench on the first drawn core's extraction gave 26.4 to 29.6 ohm a side, and that core's `ac` run found no passband at all once this resistance was simulated (see the design review, L1). The array's fingers add 3.4 ohm a side of their own contacts (`r_array_drains_ohm` is 3.67 ohm), which no wiring can remove, and the array carries little of the tank's current.
+The same bench on the first drawn core's extraction gave 26.4 to 29.6 ohm a side, and that core's `ac` run found no passband at all once this resistance was simulated (see the design review, L1). The array's fingers add about 3.4 ohm a side of their own contacts (`r_array_drains_ohm`), which no wiring can remove, and the array carries little of the tank's current. Before the bank's switches were redrawn, its loops cost 8 to 10 % of the coil's loss at the trimmed codes, most of it in one resistor that Magic lumps at the middle of each switch stripe where no contact cut lies there (P5 in the design review). Each switch is now made of 6.6 um fingers, whose middle cut removes that artefact, fed on metal2 along their whole length. The input pair's drains are fed from the array's middle fingers, which brought them from 19.5 and 24.6 ohm to about 2.6 ohm a side.
+
+The sign-off simulates one extraction, in Magic's typical style, at every corner, while the kit's corner files raise contact and via resistance at the high corners. `make wiring-corners` extracts the core in the tech file's high and low resistance styles and runs `ac` and `noise` at ss_hot and ff_hot on them, outside the sign-off. Its results are in `doc/wiring_corners.md`, and the gap is listed in `signoff/pending`.
 
 The `fingers` bench checks the merge. At each corner it takes the operating point of the whole circuit, with every code bit set, once on the merged extraction and once on the reduced extraction with every finger drawn, and prints the largest error of a merged device's current against the sum of its fingers (`current_error_pct`, row `finger_merge` at most 0.5 %). Every configuration sets ngspice's `wnflag=1`, so that a device written with nf is modelled as its fingers. The kit's corner shift of threshold scales with an instance's own width, so a merged device is written as m copies of one finger, with mult for its mismatch area.
 
