@@ -3,7 +3,7 @@
 .include bisq_netlist.spice
 .include bisq_fixture.spice
 
-* select KLU, which ran the transients of this circuit about twice as fast as the sparse solver
+* select KLU, which ran the transients of this circuit about 1.5 times as fast as the sparse solver
 .options klu
 
 * -50 dBm available from 200 ohm, 4 mV peak differential EMF

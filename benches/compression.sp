@@ -3,7 +3,7 @@
 .include bisq_netlist.spice
 .include bisq_fixture.spice
 
-* select KLU, which ran the transients of this circuit about twice as fast as the sparse solver
+* select KLU, which ran the transients of this circuit about 1.5 times as fast as the sparse solver
 .options klu
 vin src 0 dc 0 ac 1 sin(0 0 900meg 0 0 0)
 vcm src_cm 0 0

@@ -2,6 +2,9 @@
 
 .include bisq_netlist.spice
 .include bisq_fixture.spice
+
+* select KLU, which ran the transients of this circuit about 1.5 times as fast as the sparse solver
+.options klu
 vin src 0 dc 0 ac 1
 vcm src_cm 0 0
 

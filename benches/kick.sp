@@ -3,7 +3,7 @@
 .include bisq_netlist.spice
 .include bisq_fixture.spice
 
-* select KLU, which ran the transients of this circuit about twice as fast as the sparse solver
+* select KLU, which ran the transients of this circuit about 1.5 times as fast as the sparse solver
 .options klu
 vin src 0 dc 0 ac 1 pwl(0 0 1n 0)
 vcm src_cm 0 dc 0 pulse(0 0 1n 100p 100p 18.9n 1 1)

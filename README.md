@@ -39,51 +39,52 @@ The datasheet, `doc/datasheet.md`, is the user guide: pins, trim, the code regis
 
 ## Results
 
-Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the wiring resistance of the tank nets, the capacitance of every net and the fingers merged, is what every bench simulates. The coil, buffer, bias, tail bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The coil's series resistance follows its metal's temperature coefficient at every corner. The figures come from the clean-clone run of `.ci/run` on the final design described under CI. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
+Every figure below is from the extracted core: bisq_core is drawn in Magic, passes DRC and LVS, and its extraction, with the wiring resistance of the tank nets, the capacitance of every net and the fingers merged, is what every bench simulates. The coil, buffer, bias, tail bias and centre-tap damping stay schematic, with estimated routing on the leads outside the core (`bisq_leads`). The coil's series resistance follows its metal's temperature coefficient at every corner. The figures come from the clean-clone run of `.ci/run` described under CI. Each bench found its own codes at each corner, and the worst corner is the one that the sign-off judges.
 
 | Figure | Bench | Limit | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|---|
-| gain at 900 MHz | ac | at least 10 dB | 15.88 dB | 14.57 dB | 17.59 dB | 13.82 dB | 17.47 dB |
-| -3 dB bandwidth | ac | at most 36 MHz | 33.56 MHz | 31.28 MHz | 32.90 MHz | 33.26 MHz | 32.44 MHz |
-| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 1.44 dB | 2.56 dB | 1.98 dB | 2.04 dB | 2.00 dB |
-| centre error of the trimmed peak | ac | at most 8 MHz | 0.5 MHz | 7.0 MHz | 3.0 MHz | 4.0 MHz | 3.0 MHz |
-| Q codes to the first growing resonance | ac | at least 4 | 13 | 15 | 17 | 18 | 18 |
-| first growing Q code | ac | at most 61 | 41 | 52 | 46 | 56 | 49 |
-| frequency codes in reserve | ac | at least 2 | 6 | 3 | 4 | 7 | 5 |
-| coil series resistance | ac | | 11.30 ohm | 13.59 ohm | 8.65 ohm | 13.59 ohm | 8.65 ohm |
-| noise figure at 900 MHz | noise | at most 12 dB | 5.33 dB | 7.04 dB | 3.33 dB | 7.56 dB | 3.39 dB |
-| input 1 dB compression | compression | at least -42 dBm | -29.3 dBm | -28.7 dBm | -34.1 dBm | -31.3 dBm | -31.9 dBm |
-| kick decay in 1 us, trimmed code | kick | at least 40 dB | 204 dB | 207 dB | 211 dB | 201 dB | 208 dB |
-| kick decay in 1 us, one code above | kick | at least 40 dB | 203 dB | 209 dB | 210 dB | 202 dB | 208 dB |
-| same-sign kick decay, trimmed code | kick | at least 40 dB | 105.5 dB | 109.1 dB | 97.6 dB | 104.1 dB | 105.7 dB |
-| same-sign kick decay, Q code 0 | kick | at least 40 dB | 100.2 dB | 102.0 dB | 98.6 dB | 101.5 dB | 97.7 dB |
-| gain of a -50 dBm tone, by transient | function | at least 10 dB | 15.86 dB | 14.59 dB | 17.58 dB | 13.75 dB | 17.47 dB |
-| smallest current-source margin | headroom | at least 0.1 V | 0.237 V | 0.161 V | 0.181 V | 0.113 V | 0.314 V |
-| shifter lag at 900 MHz | shifter | at most 14 deg | 10.7 deg | 12.9 deg | 9.8 deg | 12.0 deg | 8.6 deg |
-| held bandwidth, widest in the window | drift | at most 36 MHz | 35.49 MHz | 33.78 MHz | 33.78 MHz | 34.67 MHz | 34.67 MHz |
-| held flatness, worst in the window | drift | at most 3 dB | 1.95 dB | 2.54 dB | 2.54 dB | 2.19 dB | 2.19 dB |
-| held gain, lowest in the window | drift | at least 10 dB | 14.74 dB | 14.03 dB | 14.03 dB | 14.40 dB | 14.40 dB |
-| held centre error, worst in the window | drift | at most 8 MHz | 4.0 MHz | 11.0 MHz (unmet) | 11.0 MHz (unmet) | 3.5 MHz | 3.5 MHz |
-| held Q margin, lowest in the window | drift | at least 1 | 13 | 12 | 12 | 13 | 13 |
-| tail current's rise from 7 to 47 C at 1.8 V | tailbias | at least 1.62 | 1.638 | 1.655 | 1.655 | 1.629 | 1.629 |
-| merged device's current against its fingers | fingers | at most 0.5 % | 0.005 % | 0.006 % | 0.004 % | 0.007 % | 0.004 % |
-| total power | power | at most 32 mW at tt | 30.1 mW | | | | |
+| gain at 900 MHz | ac | at least 10 dB | 16.43 dB | 15.19 dB | 17.90 dB | 14.56 dB | 17.92 dB |
+| -3 dB bandwidth | ac | at most 36 MHz | 31.52 MHz | 31.64 MHz | 31.67 MHz | 31.76 MHz | 31.06 MHz |
+| flatness, 890 and 910 MHz against 900 MHz | ac | at most 3 dB | 1.74 dB | 2.11 dB | 2.01 dB | 1.52 dB | 2.09 dB |
+| centre error of the trimmed peak | ac | at most 8 MHz | 1.0 MHz | 3.5 MHz | 2.5 MHz | 0.5 MHz | 2.5 MHz |
+| Q codes to the first growing resonance | ac | at least 4 | 12 | 14 | 18 | 17 | 18 |
+| first growing Q code | ac | at most 61 | 37 | 46 | 46 | 52 | 47 |
+| frequency codes in reserve | ac | at least 2 | 7 | 3 | 5 | 6 | 3 |
+| coil series resistance | ac |  | 11.30 ohm | 13.59 ohm | 8.65 ohm | 13.59 ohm | 8.65 ohm |
+| noise figure at 900 MHz | noise | at most 12 dB | 5.19 dB | 6.84 dB | 3.25 dB | 7.37 dB | 3.30 dB |
+| input 1 dB compression | compression | at least -42 dBm | -29.5 dBm | -29.6 dBm | -33.4 dBm | -32.4 dBm | -32.2 dBm |
+| kick decay in 1 us, trimmed code | kick | at least 40 dB | 204 dB | 205 dB | 210 dB | 203 dB | 207 dB |
+| kick decay in 1 us, one code above | kick | at least 40 dB | 203 dB | 206 dB | 210 dB | 204 dB | 207 dB |
+| same-sign kick decay, trimmed code | kick | at least 40 dB | 114.2 dB | 103.8 dB | 98.4 dB | 97.1 dB | 99.5 dB |
+| same-sign kick decay, Q code 0 | kick | at least 40 dB | 99.0 dB | 100.8 dB | 97.3 dB | 100.4 dB | 96.4 dB |
+| gain of a -50 dBm tone, by transient | function | at least 10 dB | 16.41 dB | 15.18 dB | 17.84 dB | 14.52 dB | 17.92 dB |
+| smallest current-source margin | headroom | at least 0.1 V | 0.237 V | 0.148 V | 0.181 V | 0.137 V | 0.314 V |
+| shifter lag at 900 MHz | shifter | at most 14 deg | 10.6 deg | 12.7 deg | 9.8 deg | 11.8 deg | 8.5 deg |
+| bank bits on, share of the coil's loss | tank_resistance | at most 3 % | 2.03 % | 1.36 % | 1.91 % | 2.18 % | 2.02 % |
+| held bandwidth, widest in the window | drift | at most 36 MHz | 32.83 MHz | 32.27 MHz | 32.27 MHz | 33.88 MHz | 33.88 MHz |
+| held flatness, worst in the window | drift | at most 3 dB | 2.28 dB | 2.37 dB | 2.37 dB | 2.16 dB | 2.16 dB |
+| held gain, lowest in the window | drift | at least 10 dB | 15.01 dB | 15.39 dB | 15.39 dB | 14.25 dB | 14.25 dB |
+| held centre error, worst in the window | drift | at most 8 MHz | 5.5 MHz | 6.0 MHz | 6.0 MHz | 5.5 MHz | 5.5 MHz |
+| held Q margin, lowest in the window | drift | at least 1 | 12 | 12 | 12 | 13 | 13 |
+| tail current's rise from 7 to 47 C at 1.8 V | tailbias | at least 1.62 | 1.749 | 1.768 | 1.768 | 1.736 | 1.736 |
+| merged device's current against its fingers | fingers | at most 0.5 % | 0.0013 % | 0.0016 % | 0.0006 % | 0.0016 % | 0.0005 % |
+| total power | power | at most 32 mW at tt | 29.8 mW | | | | |
 
-The `drift` bench trims at 27 C and 1.8 V, so the two corners of one process share its figures. The held centre error at ss is unmet and listed in `signoff/pending`, and so is the held bandwidth under mismatch, which no row holds (see below). The kick and held-window rows under mismatch ran ten samples at tt, each with its own trim. The worst sample (2) decayed by 200.1 dB at the trimmed code and 198.1 dB one code above, the held flatness stayed at 2.23 dB or less, and the held bandwidth reached 36.08 MHz at 47 C in sample 1. Sample 1 sits on the trim's code boundary, and the extraction with resistance differs slightly from run to run, so a third clean-clone build trimmed it one code higher and read 33.17 MHz. That figure is printed in every run but held by no row, and it is listed in `signoff/pending`. The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 13.82 dB at ff_hot. The wiring resistance rows are under Tank wiring.
+The `drift` bench trims at 27 C and 1.8 V, so the two corners of one process share its figures. The kick and held-window rows under mismatch ran ten samples at tt, each with its own trim. The worst sample (10) decayed by 199.6 dB at the trimmed code and 197.1 dB one code above, the held flatness stayed at 2.52 dB or less, and the held bandwidth stayed between 31.02 and 34.06 MHz (sample 2 at 47 C and 1.71 V). The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 14.56 dB at ff_hot. The held centre error is met at every corner, but only with 2 MHz of room at ss, where it depends on where the trim lands on the bank's step, and `signoff/pending` lists that margin as an open item. The wiring resistance rows are under Tank wiring.
 
 The trim settles on these codes, taken from the same run:
 
 | Corner | Q code | Frequency code | Centre | First growing Q code |
 |---|---|---|---|---|
-| tt (1.8 V, 27 C) | 28 | 6 | 899.5 MHz | 41 |
-| ss_hot (1.62 V, 85 C) | 37 | 3 | 893.0 MHz | 52 |
-| ss_cold (1.62 V, -40 C) | 29 | 4 | 903.0 MHz | 46 |
-| ff_hot (1.62 V, 85 C) | 38 | 8 | 896.0 MHz | 56 |
-| ff_cold (1.98 V, -40 C) | 31 | 10 | 903.0 MHz | 49 |
+| tt (1.8 V, 27 C) | 25 | 7 | 899.0 MHz | 37 |
+| ss_hot (1.62 V, 85 C) | 32 | 3 | 896.5 MHz | 46 |
+| ss_cold (1.62 V, -40 C) | 28 | 5 | 897.5 MHz | 46 |
+| ff_hot (1.62 V, 85 C) | 35 | 9 | 899.5 MHz | 52 |
+| ff_cold (1.98 V, -40 C) | 29 | 12 | 902.5 MHz | 47 |
 
 ### Schematic against extraction
 
-The `ac`, `noise`, `compression` and `shifter` benches also ran on the core's schematic, with no wiring in the core, after the design was final (`signoff sim signoff/bisq.toml ac noise compression shifter --schematic --samples 0 --out build/schematic_runs`). The fixed MIM pair is sized for the extracted core, so on the schematic the tank is light by the straps' and wiring's capacitance: the trim sits six to seven codes higher, and at ff_hot and ff_cold the bank runs out of range with the peak 13 and 36 MHz off. That is the post-layout shift in centre frequency, and it is why the schematic alone does not meet the centre-error row there. The extraction also loads the shifters, whose lag rises by 4 to 6 degrees.
+The `ac`, `noise`, `compression` and `shifter` benches also ran on the core's schematic, with no wiring in the core, on the design before the redrawn bank, the kept shifter lines and the new tail ceiling (commit 1c0bce5), and were not run again on this design (`signoff sim signoff/bisq.toml ac noise compression shifter --schematic --samples 0 --out build/schematic_runs`). The fixed MIM pair is sized for the extracted core, so on the schematic the tank is light by the straps' and wiring's capacitance: the trim sits six to seven codes higher, and at ff_hot and ff_cold the bank runs out of range with the peak 13 and 36 MHz off. That is the post-layout shift in centre frequency, and it is why the schematic alone does not meet the centre-error row there. The extraction also loads the shifters, whose lag rises by 4 to 6 degrees.
 
 | Figure | View | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|---|
