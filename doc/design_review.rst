@@ -124,7 +124,8 @@ that covers it now.
      - serious
      - ff_hot is a corner of every row. The input pair runs at 1.2 mA a side, each buffer
        follower at 4 mA and each array tail unit at about 62 uA at 27 C (set by
-       ``bisq_tailbias``), and ff_hot gives @@T2
+       ``bisq_tailbias``), and ff_hot gives 14.56 dB on the
+       extracted core, for 29.8 mW at tt.
      - every row at ff_hot
    * - T3
      - Passives crossed against transistors set the input tail's margin (0.13 V at ss,
@@ -311,7 +312,9 @@ wiring and its reduction), ran hand calculations on its extraction and scratch r
      - The tail's rise went from 1.64 to 1.75 between 7 and 47 C, which flattens the held
        band, and the trim's target went to 31.1 MHz from the budget that ``drift`` prints at
        each corner. The row on the held bandwidth under mismatch is back and its 'tool:'
-       entry is gone. @@P1
+       entry is gone. In the CI run
+       the held bandwidth is at most 33.88 MHz at every corner and 34.06 MHz in the worst of
+       ten samples, with 0.6 to 1.1 MHz of budgeted room at each edge.
      - ``drift`` at the window's four corners and edges (rows ``window_bandwidth`` and
        ``window_bandwidth_mismatch``)
    * - P2
@@ -322,7 +325,8 @@ wiring and its reduction), ran hand calculations on its extraction and scratch r
        ceiling now comes from a reference of its own that falls with the supply and with
        temperature, about 6 % per 0.1 V and 1 % a kelvin, and stays 1.63 times the rise or
        more over the window at tt, ss and ff. ``tailbias`` prints the ceiling and the
-       crossover temperature at 1.71, 1.8 and 1.89 V. @@P2
+       crossover temperature at 1.71, 1.8 and 1.89 V. In ten mismatch
+       samples the ceiling's smallest margin is 1.34.
      - ``drift`` and ``tailbias`` at every corner, ``tailbias`` in ten mismatch samples
    * - P3
      - One small master sets every array tail, so its mismatch moves all 63 units at once.
@@ -339,7 +343,9 @@ wiring and its reduction), ran hand calculations on its extraction and scratch r
      - moderate
      - 25 um of poly and 22 pF between vbt and the 320/2 sink's gate in ``bisq_bias`` put
        a pole at 0.17 to 0.26 MHz ahead of the master, not on vbq. The ``amnoise`` bench
-       prints the AM sidebands from 1 kHz to 1 MHz, flicker included. @@P4
+       prints the AM sidebands from 1 kHz to 1 MHz, flicker included. The CI design reads
+       -58.5 to -62.6 dBc, and the code step at tt recovers as before (3.86 dB, the same
+       time to within 0.5 dB).
      - ``amnoise`` at every corner, and ``codestep`` at tt
    * - P5
      - ``tank_resistance`` stopped at the MIMs' tank-side plates, while on the plate side
@@ -350,21 +356,41 @@ wiring and its reduction), ran hand calculations on its extraction and scratch r
        switch's Ron at the corner, and a row holds the bits on at the trimmed code to 3 % of
        the coil's loss. The switches are 6.6 um fingers fed along their length, whose
        middle cut removes the lumped artefact (3.8 ohm a plate by hand, 2.6 ohm extracted
-       for bit 0), and the p and n plates carry equal junctions. @@P5
+       for bit 0), and the p and n plates carry equal junctions. The bits on at the
+       trimmed code cost 1.36 to 2.18 % of the coil's loss over the corners in the CI run.
      - ``tank_resistance`` (row ``bank_loop_loss``) at every corner
    * - P6
      - The reduction shorted ls_p and ls_n, about 27 ohm loss-equivalent to the gates, and
        keeping them moved ss_hot's frequency reserve to the row's limit.
      - moderate
-     - @@P6
+     - ls_p and ls_n keep their wiring resistance in every bench. The lines are doubled on
+       metal4 between the shifter's columns, each coupling MIM's top plate rises to its line
+       on metal4, and each line enters the array through four cuts. The input pair's drains
+       are fed from the array's middle fingers, 2.63 and 2.57 ohm a side (19.5 and 24.6
+       before). ss_hot's shifter lag is 12.74 degrees and every corner keeps three frequency
+       codes or more in reserve, after the fixed pair went to 13.3 um.
      - every bench
    * - P7
      - One typical wiring extraction served every corner, while the kit's high corner raises
        a via about 2.6 times.
      - moderate
-     - @@P7
+     - ``make wiring-corners`` extracts the core in Magic's ngspice(hrhc) and ngspice(lrlc)
+       styles and runs ``ac`` and ``noise`` at ss_hot and ff_hot on them. Gain and noise
+       figure move by 0.2 dB or less, but the high style adds enough wiring capacitance to
+       take two bank steps at ss_hot (see the wiring corner notes). The gap stays in
+       ``signoff/pending`` under a 'tool:' key.
      - ``make wiring-corners``, recorded in the wiring corner notes, and a 'tool:' row in
        ``signoff/pending``
+
+The work on these findings turned up four more, none of them fixed here. Each off bank bit
+keeps its two 50 kohm plate resistors across the tank's swing, about 8 uS a bit by hand,
+which is simulated but not budgeted and changes with the frequency code. The bench's split
+of the array's wiring into strap and contacts depends on how finely the network is drawn,
+so on the finer netlist of the wiring corners the same 3.67 ohm total splits into 2.24 ohm
+of strap, over the row's 1 ohm. The ``shifter`` bench reads the lag at the core's ls ports,
+which sit at the shifter end of the lines, so the gates lag a little more. The finger merge
+ties each merged device's gate pieces together, which lowers the gate lines' loss-equivalent
+resistance from 28.0 to 26.9 ohm.
 
 Review of the changed plan for the held margin
 ----------------------------------------------
@@ -388,20 +414,29 @@ review's names, which are not those of the first review at the top of this page.
        target held both edges with room.
      - serious
      - The steeper tail rise took most of the slope out of the held band, so the sum at
-       each corner is well inside the band, and the target was chosen from it. @@R1
+       each corner is well inside the band, and the target was chosen from it. The CI run's sums are 5.9
+       to 6.4 MHz of 7.7 MHz, with the samples' extra rise (up to 1.1 MHz) and fall (up to
+       0.5 MHz) counted.
      - ``drift`` (the ``budget_*`` figures) at every corner and in ten samples
    * - R2
      - A slow pole on vbq would leave the tails low after a wake-up and after a code step.
      - serious
      - The filter sits between vbt and the sink's gate, ahead of the low-impedance master,
-       and vbq keeps its 22 pF and the diode's conductance. @@R2
+       and vbq keeps its 22 pF and the diode's conductance. The code step at tt dips
+       3.86 dB and recovers in the same time as before.
      - ``codestep`` at tt; the wake-up row comes with standby
    * - R4
      - A four-bit bank with two codes of reserve needs a step of at least 9.1 MHz (about
        12.5 MHz at ss), so with the held centre's drift the error at ss is at least
        9.75 MHz.
      - serious
-     - @@R4
+     - The step was made as small as the frequency reserve allows (8 to 12.5 MHz at the
+       trimmed codes, with three codes in reserve at ss_hot and ff_cold), and the held centre
+       error is 6 MHz at ss in the CI run. The held peak still moves about 4.5 MHz over the
+       window, most of it the array's pull, so a part that trims near the end of an ss step
+       could hold about 10.5 MHz. That margin is listed in ``signoff/pending``. The bank
+       absorbs 39 fF of coil capacitance at ss_hot and 146 to 379 fF elsewhere, and the
+       fixed pair's size is a make variable.
      - ``drift`` (``window_centre_error``, ``window_centre_drift_mhz``) and
        ``tank_resistance`` (``step_down_mhz``, ``step_up_mhz``, ``absorb_ff``) at every
        corner
@@ -409,5 +444,6 @@ review's names, which are not those of the first review at the top of this page.
      - A 10 % budget for the bank's loops eats the threshold's room.
      - serious
      - The row is 3 % of the coil's loss at 27 C (about 41 uS), judged at every corner with
-       that corner's Ron. @@R5
+       that corner's Ron. The CI run gives 1.36 to 2.18 %, and
+       2.5 to 6.8 % with every bit on.
      - ``tank_resistance`` (row ``bank_loop_loss``)

@@ -189,7 +189,7 @@ Each planted fault is a patch in `tests/faults/` that the sign-off applies to a 
 
 ![The drawn BISQ core](doc/bisq_core_layout.png)
 
-The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The coil's ports, tank_p and tank_n, are labelled on metal5 over the bank, between the fixed MIMs and the unit array. Each half of the bank is covered by a metal5 plate that is tied to every MIM column and to its fixed MIM through via4 arrays, each fixed MIM's bottom plate crosses to the other half on a metal4 tab, and a metal5 bus from each half runs along the channel above the array and feeds the array's metal4 tank band through six fingers. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Each follower's gates are contacted at both ends of their 10 um fingers, and its tank pin is fed by a metal4 column straight from the array's band of its own net (the tank_p column meets a tank_p finger over the tank_n band), because the channel bus with its single vias and the poly of gates contacted at one end put about 60 ohm in series with each follower's gate, which added about 2 degrees of shifter lag at 900 MHz. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 162 um (Magic's bounding box of `build/layout/bisq_core.mag`). The picture is made by `make layout-png` from the same run's GDS.
+The core (input pair, shifters, negative-gm array and capacitor bank) is drawn by `layout/bisq_core.tcl`, which sources one Magic script for each block and then places the blocks and runs the channels between them. The array is one row of 63 unit cells, in a common-centroid order of the six weights with a dummy at each end, and its gate straps run beside the tank strap of their own phase. The input pair is interdigitated in ABBA groups with dummies at the ends, the shifters and their coupling MIMs are mirrored about one axis, and the bank's MIM units form one array with the tank_p and tank_n halves mirrored. The coil's ports, tank_p and tank_n, are labelled on metal5 over the bank, between the fixed MIMs and the unit array. Each half of the bank is covered by a metal5 plate that is tied to every MIM column and to its fixed MIM through via4 arrays, each fixed MIM's bottom plate crosses to the other half on a metal4 tab, and a metal5 bus from each half runs along the channel above the array and feeds the array's metal4 tank band through six fingers. The bank's switches sit in the channel between its two halves, turned across it, each made of 6.6 um fingers fed on metal2 along their whole length into a spine at each end, with odd finger counts so that the p and n plates carry equal junctions when a bit is off. The shifters sit under the array's west end, where the array takes its gate lines, so that those lines stay short. Each shifter line is doubled on metal4, each coupling MIM's top plate rises to its line on metal4, and each line enters the array through four cuts. The input pair's drains are fed from the array's middle fingers over a metal5 bus in the middle channel. Each follower's gates are contacted at both ends of their 10 um fingers, and its tank pin is fed by a metal4 column straight from the array's band of its own net (the tank_p column meets a tank_p finger over the tank_n band), because the channel bus with its single vias and the poly of gates contacted at one end put about 60 ohm in series with each follower's gate, which added about 2 degrees of shifter lag at 900 MHz. Every block carries its own guard rings, vss is the only net that taps the substrate, and the core measures 255 um by 160.5 um (the bounding box of `build/layout/bisq_core.gds`). The picture is made by `make layout-png` from the same run's GDS.
 
 | Command | What it does |
 |---|---|
@@ -299,4 +299,4 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## Trim
 
-Every bench finds its own codes. The frequency code is found first at Q code 32, by bisection on the AC peak, and the nearer of the two final codes is kept. The Q code is then found by bisection on the signed bandwidth, the -3 dB bandwidth made negative where the phase rises through the peak, so that an oscillating code is never taken for a narrow one. The Q search brackets the code at which the signed bandwidth crosses a target of 32.4 MHz and keeps whichever of the two codes lies nearer the target, except that a code narrower than 28.3 MHz, where flatness reaches 3 dB, is never taken. The target is the middle of the band between 28.3 MHz and the 36 MHz row, raised by the 0.2 to 0.3 MHz by which the extremes of the hold window sit below the trimmed bandwidth in the `drift` runs, because a held trim widens about as much at 47 C as it narrows at 7 C. Both searches run once more at the found codes. A Q search that stops at code 63 says so in its log, and the rows judge the code it stopped at.
+Every bench finds its own codes. The frequency code is found first at Q code 32, by bisection on the AC peak on a 0.5 MHz grid, and the nearer of the two final codes is kept. The Q code is then found by bisection on the signed bandwidth, the -3 dB bandwidth made negative where the phase rises through the peak, so that an oscillating code is never taken for a narrow one. The Q search brackets the code at which the signed bandwidth crosses a target of 31.3 MHz and keeps whichever of the two codes lies nearer the target, except that a code narrower than 28.3 MHz, where flatness reaches 3 dB, is never taken. The target comes from the budget that the `drift` bench prints at each process: a trim lands within half a Q step (about 1.4 MHz) of the target, the held bandwidth then rises by up to 1.5 MHz towards 47 C and falls by up to 0.6 MHz, and a mismatch sample adds up to about 1.1 MHz to the rise and 0.5 MHz to the fall, so 31.3 MHz leaves 0.6 to 1.1 MHz of room at both edges of the 28.3 to 36 MHz band. Both searches run once more at the found codes. A Q search that stops at code 63 says so in its log, and the rows judge the code it stopped at.

@@ -1,6 +1,6 @@
 # BISQ datasheet
 
-BISQ is a 900 MHz bandpass front end for a sub-GHz receiver on SKY130. It selects one 20 MHz channel ahead of the mixer, where a receiver would otherwise use an off-chip SAW filter, with a loaded bandwidth of 31 to 34 MHz (3.5 to 3.7 %) and a noise figure of 3.3 to 7.6 dB over the corners. A PFET common-source pair drives a centre-tapped 16 nH coil of Q 8. A binary-weighted array of 63 unit cells, each a cross-coupled PFET pair at moderate overdrive, cancels most of the tank's loss, a 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. The code register `bisq_ctrl` loads both codes over a three-wire serial port.
+BISQ is a 900 MHz bandpass front end for a sub-GHz receiver on SKY130. It selects one 20 MHz channel ahead of the mixer, where a receiver would otherwise use an off-chip SAW filter, with a loaded bandwidth of 31.1 to 31.8 MHz (3.5 %) and a noise figure of 3.2 to 7.4 dB over the corners. A PFET common-source pair drives a centre-tapped 16 nH coil of Q 8. A binary-weighted array of 63 unit cells, each a cross-coupled PFET pair at moderate overdrive, cancels most of the tank's loss, a 4-bit MIM bank trims the centre frequency, and a PFET source-follower buffer drives the mixer's 100 ohm differential input. The code register `bisq_ctrl` loads both codes over a three-wire serial port.
 
 Every figure in this datasheet names its source. *Extracted* figures come from the drawn core's extraction, with the wiring resistance of the tank nets and the capacitance of every net, simulated with the coil, buffer, bias, tail bias and centre-tap damping from their schematics. *Model* figures come from the Verilog-A model, fitted at each corner to runs of the extracted circuit. *Logic* figures come from the code register's testbenches and its OpenROAD flow.
 
@@ -62,22 +62,50 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 
 1. Set the Q code to 32.
 2. Find the frequency code by bisection on the peak of the response, and keep whichever of the last two codes peaks nearer 900 MHz.
-3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and of the two codes about 32.4 MHz keep the one whose bandwidth lies nearer it, but never one narrower than 28.3 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
+3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and of the two codes about 31.3 MHz keep the one whose bandwidth lies nearer it, but never one narrower than 28.3 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
 4. Apply both codes.
+
+The target of 31.3 MHz sits below the middle of the 28.3 to 36 MHz band that the flatness and bandwidth limits leave, because a held trim widens by up to 1.5 MHz towards 47 C and hardly narrows towards 7 C, and mismatch adds up to about 1.1 MHz to that rise (see Holding the trim).
 
 The array's lagging admittance pulls the centre down by about 0.68 MHz a Q code, from 918.3 MHz at code 0 to 899.4 MHz at code 28, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.8 MHz and the peak gain by about 0.7 dB. These figures are from the `qcode` run at tt and frequency code 6 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
 
 ### Holding the trim
 
-A trim holds while the temperature and supply stay near the point where it was made, because the array's tail current follows the coil's loss (see the README's Array tail bias). The table gives how far a trim made at 27 C and 1.8 V holds every `ac` row (bandwidth at most 36 MHz and not growing, flatness at most 3 dB, gain at least 10 dB, centre error at most 8 MHz, and at least one Q code below the first growing code), at each process with its own passives. The temperature is swept at 1.8 V in 5 C steps from -40 to 85 C, and the supply at 27 C in 30 mV steps from 1.62 to 1.98 V (`make hold-window`).
+A trim holds while the temperature and supply stay near the point where it was made, because the array's tail current follows the coil's loss (see the README's Array tail bias). The tail current rises 1.75 times from 7 to 47 C and falls about 5 % per 0.1 V of supply, up to a ceiling that it meets near 70 C, so a trim made at 27 C and 1.8 V holds every `ac` row over the hold window, 7 to 47 C and 1.71 to 1.89 V, corners included. The `drift` bench holds the trimmed codes at the window's four corners and at the middles of its edges, and prints a budget of the held band at each process: half a Q step either side of the target, the widest and narrowest held bandwidth against the trimmed one, and the extra rise and fall that mismatch adds. In the CI run recorded in the README the sum was 5.9 to 6.4 MHz of the 7.7 MHz between 28.3 and 36 MHz, which leaves 0.6 to 1.1 MHz of room at each edge for a trim that lands at the far end of its step.
 
-| Process and passives | Temperature at 1.8 V | Beyond it | Supply at 27 C | Beyond it |
-|---|---|---|---|---|
-| tt | -20 to 50 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
-| ss, passives high | -40 to 27 C | centre error hot | 1.77 to 1.98 V | centre error |
-| ff, passives low | -20 to 50 C | centre error cold, bandwidth hot | 1.62 to 1.98 V | end of the range |
+| Process and passives | Q step at the trim | Rise to the widest point | Fall to the narrowest point | Room at 28.3 MHz | Room at 36 MHz |
+|---|---|---|---|---|---|
+| tt | 2.79 MHz | 1.31 MHz | 0.11 MHz | 0.99 MHz | 0.80 MHz |
+| ss, passives high | 2.82 MHz | 1.40 MHz | 0.0 MHz | 1.09 MHz | 0.69 MHz |
+| ff, passives low | 2.66 MHz | 1.47 MHz | 0.56 MHz | 0.61 MHz | 0.70 MHz |
 
-The bandwidth itself stays between 30.2 and 35.9 MHz from -40 to 50 C at every process, and the centre frequency moves about -0.18 MHz a kelvin. At ss the trim already lands 7.5 MHz low, on the bank's coarsest step, so the centre error sets the window there, and the held trim misses the 8 MHz row from 30 C upward and below 1.77 V. This is listed as unmet in `signoff/pending`. Outside the window in this table your radio must trim the filter again.
+@@HOLDTABLE
+
+The held peak moves about 4.5 MHz over the window at every process, about -0.2 MHz a kelvin, mostly because the array's pull grows with the tail current. With the bank's step of 8 to 12.5 MHz the trim itself can leave the peak up to half a step from 900 MHz, so a part whose trim lands near the end of its step can miss the 8 MHz centre error at the window's edges even where the signed-off corners meet it (6 MHz worst, at ss). Outside the window your radio must trim the filter again.
+
+Noise on the tail bias modulates the enhancement, and so the gain. Neither .noise, which has no carrier, nor a transient, whose devices make no noise, shows it, so the `amnoise` bench estimates it from the tail current's noise and the gain's sensitivity to that current. The tail bias's reference is filtered below about 0.2 MHz ahead of the array's tail master.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Gain change over tail current change, relative | 1.15 | 0.94 | 0.84 | 1.26 | 0.92 |
+| Tail current noise at 100 kHz (ppm/sqrt(Hz)) | 1.54 | 2.18 | 1.87 | 1.97 | 1.99 |
+| AM sidebands from 1 kHz to 1 MHz offset, flicker included (dBc) | -61.7 | -60.4 | -62.6 | -58.5 | -61.3 |
+
+These figures are from `signoff sim signoff/bisq.toml amnoise --corner tt,ss_hot,ss_cold,ff_hot,ff_cold` on the design of the CI run. Most of the integral lies below the filter's pole, in the flicker noise of the tail bias's sense and reference devices.
+
+### Frequency trim and coil capacitance
+
+The bank's step is 7.3 to 12.5 MHz (32 to 54 fF of tank capacitance) about the trimmed codes, and the five corners trim to frequency codes 3 to 12, which leaves at least three codes in reserve at each end. A real centre-tapped 16 nH spiral carries a few hundred femtofarads of its own across the coil, which the lumped coil model leaves out and which you must take off the fixed MIM pair. The `tank_resistance` bench prints how much capacitance across the tank the bank absorbs with two codes still in reserve, and the fixed pair that a coil of 300 fF would need.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
+|---|---|---|---|---|---|
+| Trimmed frequency code | 7 | 3 | 5 | 9 | 12 |
+| Step to the next lower code | 9.5 MHz, 41 fF | 12.5 MHz, 54 fF | 11.9 MHz, 51 fF | 9.3 MHz, 40 fF | 8.8 MHz, 38 fF |
+| Step to the next higher code | 8.2 MHz, 36 fF | 12.1 MHz, 54 fF | 12.1 MHz, 54 fF | 7.3 MHz, 32 fF | 8.0 MHz, 35 fF |
+| Coil capacitance absorbed with two codes in reserve | 219 fF | 39 fF | 146 fF | 261 fF | 379 fF |
+| Fixed MIM side for a coil of 300 fF | 12.5 um | 10.9 um | 12.0 um | 12.9 um | 14.1 um |
+
+The fixed pair is two antiparallel MIMs of 13.3 um. ss_hot sets the smallest absorbed capacitance, so a coil of more than about 40 fF of its own needs a smaller pair, 10.9 um for 300 fF. The layout script and the bank's netlist take the size from one make variable (`make FIXED_MIM=10.9 netlists layout extract`), and the drawn core passes DRC and LVS at 13.3 um (`signoff run signoff/bisq_core.toml`). It passed at 10.0, 11.3 and 15.0 um too, before the shifter lines and the input drains were redrawn, and those sizes were not checked again since. Such a variant is not signed off here, and its trim and every row must be run again on it.
 
 ### Code register
 
@@ -208,12 +236,12 @@ The paper takes its dynamic range at the output, as the 1 dB compressed output p
 
 ## Crossings and mismatch
 
-The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at four crossings where the passives move against the transistors (ss_cold and ss_hot with low passives, ff_cold and ff_hot with high passives), and every row held there. The tightest crossings were ss_hot with low passives, with 0.107 V of current-source margin, and ff_hot with high passives, whose first growing Q code is 60. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 97 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs.
+The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at four crossings where the passives move against the transistors (ss_cold and ss_hot with low passives, ff_cold and ff_hot with high passives), and every row held there, on the design before the redrawn bank, the kept shifter lines and the new tail ceiling. Those runs were not repeated on this design. The tightest crossings were ss_hot with low passives, with 0.107 V of current-source margin, and ff_hot with high passives, whose first growing Q code is 60. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 97 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs. The wiring's own corners, Magic's high and low resistance extraction styles, are run by `make wiring-corners` and described in the wiring corner notes (`doc/wiring_corners.md`).
 
-The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. The worst sample decayed by 200.1 dB at the trimmed code and 198.1 dB one code above, against the 40 dB limit, and the held flatness stayed at 2.23 dB or less. The held bandwidth reached 36.08 MHz at 47 C in one sample, against the 36 MHz limit, in the CI run of `signoff run signoff/bisq.toml`. That sample sits on the trim's code boundary, and another clean-clone build read 33.17 MHz there, so the figure is listed as unmet in `signoff/pending`. The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (13 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
+The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. In the CI run the worst sample decayed by 199.6 dB at the trimmed code and 197.1 dB one code above, against the 40 dB limit, the held flatness stayed at 2.52 dB or less and the held bandwidth between 31.02 and 34.06 MHz. The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (12 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
 
 ## Layout
 
 ![The drawn BISQ core](bisq_core_layout.png)
 
-The core measures 255 um by 162 um (the GDS's bounding box) and holds the input pair, the level shifters, the negative-gm array and the capacitor bank. The coil connects at tank_p and tank_n, which are labelled on metal5 over the capacitor bank, so that the tank's current reaches its capacitors through 0.1 ohm or less a side. It is DRC clean in Magic and in the PDK's KLayout deck and matches its schematic in netgen (`signoff run signoff/bisq_core.toml`). The coil stays outside the core as a lumped model. The picture is made by `make layout-png`.
+The core measures 255 um by 160.5 um (the GDS's bounding box) and holds the input pair, the level shifters, the negative-gm array and the capacitor bank. The coil connects at tank_p and tank_n, which are labelled on metal5 over the capacitor bank, so that the tank's current reaches its capacitors through 0.1 ohm or less a side. It is DRC clean in Magic and in the PDK's KLayout deck and matches its schematic in netgen (`signoff run signoff/bisq_core.toml`). The coil stays outside the core as a lumped model. The picture is made by `make layout-png`.

@@ -183,3 +183,15 @@ With the shifter lines' resistance kept, the steeper tail rise and the 0.5 MHz g
 ## Held bandwidth over 36 MHz under mismatch, resolved
 
 The held bandwidth's row under mismatch came back with the window's corners. With the 32.4 MHz target and the tail rise of 1.64, the ten samples at tt reached 36.57 MHz at 47 C and 1.71 V in sample 1, and the nominal part 35.91 MHz (`signoff sim signoff/bisq.toml drift --corner tt --samples 10`). The budget that the bench now prints put the nominal part at 6.33 of the 7.7 MHz band, with 0.32 MHz too little room at the top. The steeper rise (1.75) cut the held rise at tt from 2.32 to about 1 MHz, and the target went to 31.3 MHz, the middle of what the budgets at tt, ss_hot and ff_hot left once the samples' extra rise (up to 1.15 MHz) and fall (up to 0.47 MHz) were counted. @@MCRESULT
+
+## Model bench stopped by a switch's channel noise at ff_cold
+
+The first clean-clone CI run of this design lost both model rows, because the `model` bench at ff_cold stopped on a -nan in its noise table. The kit's nfet_01v8 gives a -nan channel part (`.id`) for the bank's two on switches (bits 2 and 3 at frequency code 12), whose plates sit at the same DC level, and ngspice writes a finite total for each device without it. The bench read every column and failed on any value that was not finite. It now drops the per-part columns, which the fit never reads, before that check, and a device total or a spectrum that is not finite still stops it. The same bench at ff_cold then gave a gain error of 0.0049 dB and 78.5 dB of dynamic range (`signoff sim signoff/bisq.toml model --corner ff_cold`). Note that the switches' channel noise is missing from the device totals too, so .noise reads the bank's on switches as their contact and diffusion resistance alone.
+
+## Crossed-shifter fault no longer applying
+
+The redrawn shifter lines moved the lines that the planted fault `crossed_shifter_outputs.patch` edited, so in the same CI run the patch failed to apply and the faults check failed. The patch now takes each array drop to the other line and swaps the two line labels, beside the netlist's crossed shifter, and the copy it makes extracts and matches its schematic. In a scratch copy with the patch applied, the `ac` bench at tt read 316 MHz of bandwidth against the 36 MHz row.
+
+## CI at an hour
+
+The same CI run took about an hour of wall time on 8 cores, against 14 to 18 minutes for the design before this work. The `kick` bench, 15 runs of four transients with 25 ps steps, took 45 minutes of that run, and `compression` took 15 minutes a corner. The merged extraction grew from 305 to 381 nodes with the bank's new switches and the kept shifter lines, which made a 100 ns transient 1.3 times slower in a scratch run, and the drift bench now holds ten points. The transient benches had run on ngspice's sparse solver. With KLU the `kick` bench at tt took 7.9 minutes against 11.9 minutes on the sparse solver (`signoff sim signoff/bisq.toml kick --corner tt`, both with one other run beside them), so every transient bench now selects KLU, while `noise`, `amnoise` and the model's small-signal deck keep the sparse solver that .noise needs.
