@@ -43,10 +43,13 @@ let swing_reset = 0
 let residue_reset = 0
 
 * kick differentially at the trimmed codes
+* The two 1 us runs take 40 ps steps, 28 a cycle at 900 MHz, which keep the ring's decay and
+* cut the bench's time by about a third. The same-sign runs keep 25 ps for the common mode's
+* resonance at 2.3 to 4.5 GHz.
 * Each measure starts from a value that fails the row, because a failed measure keeps its old value.
 * The amplitude is half the peak-to-peak, so that an output offset under mismatch is not read as ringing.
 alter vin pwl = kick_wave
-tran 25p 1020n 0 25p
+tran 40p 1020n 0 40p
 let out_diff = v(out_p) - v(out_n)
 let k_trim_kick = 0
 let k_trim_end = 1
@@ -64,7 +67,7 @@ foreach bit 0 1 2 3 4 5
 end
 
 * kick differentially one code above
-tran 25p 1020n 0 25p
+tran 40p 1020n 0 40p
 let out_diff = v(out_p) - v(out_n)
 let k_above_kick = 0
 let k_above_end = 1

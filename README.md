@@ -259,7 +259,7 @@ The `tailbias` bench runs the block alone into a copy of the sink at 7, 27 and 4
 
 The `amnoise` bench estimates what .noise and a transient cannot show, the amplitude modulation that the tail bias's noise puts on the carrier. It runs .noise on vbq at the trimmed codes, turns it into relative tail current noise with a unit tail's gm/Id, and takes the gain's sensitivity to the tail current from two ac runs with 1 % more current in the vbt diode. `am_noise_dbc` is the power of the AM sidebands against the carrier from modulation at offsets from 1 kHz to 1 MHz, flicker included. It gates nothing.
 
-The datasheet's hold-window table, from `make hold-window`, gives the temperatures and supplies over which a trim made at 27 C and 1.8 V holds every `ac` row at each process, at both supply edges and both temperature edges of the window. Outside that window the radio must trim again.
+`make hold-window` sweeps how far beyond the window a trim made at 27 C and 1.8 V holds every `ac` row at each process, with temperature swept at both supply edges and supply at both temperature edges. It was not run to its end on this design, so the datasheet gives no such range. Outside the window the radio must trim again.
 
 ## Crossings
 

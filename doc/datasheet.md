@@ -79,7 +79,7 @@ A trim holds while the temperature and supply stay near the point where it was m
 | ss, passives high | 2.82 MHz | 1.40 MHz | 0.0 MHz | 1.09 MHz | 0.69 MHz |
 | ff, passives low | 2.66 MHz | 1.47 MHz | 0.56 MHz | 0.61 MHz | 0.70 MHz |
 
-@@HOLDTABLE
+How far beyond the window a trim holds is swept by `make hold-window`: the temperature from -40 to 85 C in 5 C steps at 1.71 and at 1.89 V, and the supply from 1.62 to 1.98 V in 30 mV steps at 7 and at 47 C, at tt, ss and ff, and a range counts only where it holds at both edges. That sweep was not run to its end on this design, so this datasheet gives no range beyond the window. The table that an earlier design's sweep gave no longer applies, because the tail current's rise, its ceiling and the trim's target have all changed since.
 
 The held peak moves about 4.5 MHz over the window at every process, about -0.2 MHz a kelvin, mostly because the array's pull grows with the tail current. With the bank's step of 8 to 12.5 MHz the trim itself can leave the peak up to half a step from 900 MHz, so a part whose trim lands near the end of its step can miss the 8 MHz centre error at the window's edges even where the signed-off corners meet it (6 MHz worst, at ss). Outside the window your radio must trim the filter again.
 

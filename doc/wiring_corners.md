@@ -21,34 +21,34 @@ Magic's extraction with resistance writes each piece's whole capacitance to the 
 
 ## Results
 
-The tables come from `make wiring-corners` on commit 82a92fd. "signoff" is the sign-off's own extraction and "typical" is this target's extraction in the default style, so the difference between those two columns is the target's own method, and the difference between "typical" and "hrhc" or "lrlc" is the style alone.
+The tables come from `make wiring-corners` on the design of the CI run recorded in the README (fixed pair 13.3 um). "signoff" is the sign-off's own extraction and "typical" is this target's extraction in the default style, so the difference between those two columns is the target's own method, and the difference between "typical" and "hrhc" or "lrlc" is the style alone.
 
 | Figure | signoff, ss_hot | typical, ss_hot | hrhc, ss_hot | signoff, ff_hot | typical, ff_hot | lrlc, ff_hot |
 |---|---|---|---|---|---|---|
-| gain at 900 MHz (dB) | 15.37 | 15.28 | 15.14 | 14.42 | 14.30 | 14.11 |
-| -3 dB bandwidth (MHz) | 31.92 | 32.24 | 32.58 | 32.03 | 32.41 | 32.76 |
-| flatness (dB) | 1.48 | 1.43 | 1.56 | 1.82 | 1.80 | 1.97 |
-| centre error (MHz) | 0.0 | 0.0 | 1.0 | 2.0 | 2.0 | 3.0 |
-| Q code | 35 | 35 | 32 | 39 | 39 | 38 |
-| frequency code | 2 | 2 | 0 | 7 | 7 | 9 |
-| frequency codes in reserve | 2 | 2 | 0 | 7 | 7 | 6 |
-| 900 MHz inside the bank's range | 1 | 1 | 0 | 1 | 1 | 1 |
-| Q margin (codes) | 15 | 15 | 16 | 18 | 18 | 17 |
-| noise figure (dB) | 6.96 | 6.96 | 6.89 | 7.64 | 7.64 | 7.53 |
+| gain at 900 MHz (dB) | 15.19 | 15.09 | 15.27 | 14.56 | 14.48 | 14.44 |
+| -3 dB bandwidth (MHz) | 31.64 | 31.96 | 32.12 | 31.77 | 32.04 | 31.28 |
+| flatness (dB) | 2.11 | 2.10 | 1.79 | 1.52 | 1.53 | 2.38 |
+| centre error (MHz) | 3.5 | 3.5 | 1.5 | 0.5 | 0.5 | 4.5 |
+| Q code | 32 | 32 | 31 | 35 | 35 | 34 |
+| frequency code | 3 | 3 | 0 | 9 | 9 | 11 |
+| frequency codes in reserve | 3 | 3 | 0 | 6 | 6 | 4 |
+| 900 MHz inside the bank's range | 1 | 1 | 1 | 1 | 1 | 1 |
+| Q margin (codes) | 14 | 15 | 15 | 17 | 17 | 16 |
+| noise figure (dB) | 6.84 | 6.84 | 6.86 | 7.37 | 7.37 | 7.25 |
 
 | Loss-equivalent wiring (ohm) | signoff | typical | hrhc | lrlc |
 |---|---|---|---|---|
-| r_fixed_ohm | 0.100 | 0.100 | 0.162 | 0.052 |
-| r_bank_ohm | 0.077 | 0.078 | 0.147 | 0.036 |
-| r_array_drains_ohm | 3.667 | 3.666 | 5.039 | 2.500 |
-| r_input_p_ohm | 2.646 | 2.645 | 3.948 | 1.573 |
-| r_input_n_ohm | 2.585 | 2.584 | 3.843 | 1.552 |
+| r_fixed_ohm | 0.112 | 0.112 | 0.181 | 0.060 |
+| r_bank_ohm | 0.084 | 0.084 | 0.155 | 0.041 |
+| r_array_drains_ohm | 3.650 | 3.650 | 5.019 | 2.488 |
+| r_input_p_ohm | 2.631 | 2.632 | 3.932 | 1.563 |
+| r_input_n_ohm | 2.571 | 2.570 | 3.825 | 1.541 |
 
-The high style raises the tank wiring's resistance by 1.4 to 1.9 times and the low style lowers it to 0.5 to 0.7 times. Gain and noise figure move by 0.2 dB or less. The larger change is in capacitance: the high style gives tank_p 864 fF of wiring capacitance against 586 fF typical (453 fF in the low style), which pulls the tank down by about two bank steps. At ss_hot the trim then stops at frequency code 0 with its peak 1 MHz low, so the `frequency_trim_range` and `frequency_reserve` rows miss there, although the centre error holds. This is listed in `signoff/pending` under `wiring_corners`.
+The high style raises the tank wiring's resistance by 1.5 to 1.8 times and the low style lowers it to 0.5 to 0.6 times. Gain and noise figure move by 0.2 dB or less. The larger change is in capacitance: the high style gives the tank more wiring capacitance, which pulls it down by three bank steps at ss_hot. The trim there ends at frequency code 0 with its peak 1.5 MHz from 900 MHz, so the centre error and the frequency search hold, but no code is left in reserve, against the two that the `frequency_reserve` row asks. This is listed in `signoff/pending`, beside the 'tool:' row for the extraction that the sign-off cannot vary by corner.
 
 ## What it leaves out
 
-- Only `ac` and `noise` run. The `shifter` bench, run by hand on the same netlists, gave 13.99 degrees at ss_hot in the high style and 11.25 degrees at ff_hot in the low style, against the 14 degree row.
+- Only `ac` and `noise` run. The `shifter` bench, run by hand on the high and low style netlists of the layout before the fixed pair went to 13.3 um, gave 13.99 degrees at ss_hot in the high style and 11.25 degrees at ff_hot in the low style, against the 14 degree row, and was not run again.
 - The mixed styles `ngspice(hrlc)` and `ngspice(lrhc)` are not run, and the high and low styles are not run at the other corners.
 - The styles change the wiring alone. The devices, MIMs and poly resistors keep the models of the corner they run at.
 - The tank_resistance bench's split of the array into strap and contacts depends on how finely the network is drawn, so only the total `r_array_drains_ohm` is compared.
