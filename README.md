@@ -128,18 +128,18 @@ Every figure in this table is from the `model` bench of the clean-clone CI run, 
 
 | Figure | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| model gain error at 900 MHz (limit 1 dB) | 0.012 dB | 0.012 dB | 0.004 dB | 0.023 dB | 0.006 dB |
-| dynamic range in 1 MHz (stretch, at least 64 dB) | 79.6 dB | 78.9 dB | 76.6 dB | 75.5 dB | 78.7 dB |
-| model bandwidth, transistors' | 33.61, 33.56 MHz | 31.34, 31.28 MHz | 32.92, 32.90 MHz | 33.36, 33.26 MHz | 32.47, 32.44 MHz |
-| model noise figure, transistors' | 5.33, 5.33 dB | 7.05, 7.04 dB | 3.34, 3.33 dB | 7.57, 7.56 dB | 3.40, 3.39 dB |
-| model input 1 dB compression | -29.0 dBm | -28.0 dBm | -34.1 dBm | -30.9 dBm | -31.9 dBm |
-| g_unit | 35.6 uS | 31.2 uS | 26.1 uS | 28.4 uS | 24.1 uS |
-| c_unit | 2.03 fF | 2.43 fF | 1.29 fF | 2.34 fF | 1.19 fF |
-| tank loss at Q code 0, coil included | 1.400 mS | 1.505 mS | 1.161 mS | 1.462 mS | 1.146 mS |
-| v_sat | 794 mV | 723 mV | 474 mV | 528 mV | 617 mV |
-| gm_in | 4.21 mS | 3.82 mS | 4.90 mS | 3.67 mS | 4.93 mS |
+| model gain error at 900 MHz (limit 1 dB) | 0.012 dB | 0.018 dB | 0.004 dB | 0.025 dB | 0.005 dB |
+| dynamic range in 1 MHz (stretch, at least 64 dB) | 79.6 dB | 77.6 dB | 77.9 dB | 74.3 dB | 78.5 dB |
+| model bandwidth, transistors' | 31.57, 31.52 MHz | 31.71, 31.64 MHz | 31.68, 31.67 MHz | 31.86, 31.76 MHz | 31.08, 31.06 MHz |
+| model noise figure, transistors' | 5.20, 5.19 dB | 6.85, 6.84 dB | 3.25, 3.25 dB | 7.38, 7.37 dB | 3.30, 3.30 dB |
+| model input 1 dB compression | -29.1 dBm | -29.5 dBm | -32.9 dBm | -32.3 dBm | -32.2 dBm |
+| g_unit | 35.2 uS | 31.7 uS | 23.7 uS | 28.0 uS | 22.5 uS |
+| c_unit | 2.27 fF | 2.76 fF | 1.31 fF | 2.50 fF | 1.26 fF |
+| tank loss at Q code 0, coil included | 1.255 mS | 1.381 mS | 1.045 mS | 1.357 mS | 1.032 mS |
+| v_sat | 791 mV | 686 mV | 484 mV | 519 mV | 596 mV |
+| gm_in | 4.23 mS | 3.82 mS | 4.94 mS | 3.68 mS | 4.96 mS |
 
-The records too long for CI run on the model as fitted by the bench, by `make model-records` (at tt unless you give RECORD_CORNERS, for example `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold`). Each corner's figures, and any failure, are written to `build/model/records/CORNER/records.txt` and gathered in `build/model/records/summary.md`. The two-tone test drives 898 and 902 MHz at -55 and -50 dBm a tone, refers each third-order product (894 and 906 MHz) to the pins by the gain at its own frequency, and keeps the worse side. The blocker at 920 MHz is raised in 1 dB steps against a -60 dBm wanted tone at 900 MHz until the wanted gain falls by 1 dB. The figures below are from the five-corner run, and every record passed.
+The records too long for CI run on the model as fitted by the bench, by `make model-records` (at tt unless you give RECORD_CORNERS, for example `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold`). Each corner's figures, and any failure, are written to `build/model/records/CORNER/records.txt` and gathered in `build/model/records/summary.md`. The two-tone test drives 898 and 902 MHz at -55 and -50 dBm a tone, refers each third-order product (894 and 906 MHz) to the pins by the gain at its own frequency, and keeps the worse side. The blocker at 920 MHz is raised in 1 dB steps against a -60 dBm wanted tone at 900 MHz until the wanted gain falls by 1 dB. The figures below are from the five-corner run on the design before the held-margin work (commit 1c0bce5), where every record passed, and the records were not run again on this design.
 
 | Record | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -150,9 +150,9 @@ The records too long for CI run on the model as fitted by the bench, by `make mo
 | growth of the third-order products | 2.95 dB/dB | 2.95 dB/dB | 2.91 dB/dB | 2.94 dB/dB | 2.94 dB/dB |
 | 920 MHz blocker that compresses 900 MHz by 1 dB | -28.6 dBm | -26.9 dBm | -34.3 dBm | -30.1 dBm | -32.0 dBm |
 
-Note that the adjacent channels are only 1.5 to 5.1 dB down, because a 32 MHz bandwidth leaves 880 and 920 MHz close to its edges, and ss_hot trims 7 MHz low.
+Note that the adjacent channels were only 1.5 to 5.1 dB down in those records, because a bandwidth above 30 MHz leaves 880 and 920 MHz close to its edges.
 
-The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws the diode of the array's tail branch in `bisq_bias` twice as wide, which halves every unit tail current. `make fault-model` applies it to a copy in `build/fault_model`, rebuilds the netlists and runs the `ac` and `model` benches there at tt and ff_hot. The trim still finds a code inside 36 MHz, but at ff_hot no code up to 63 grows, so the q_threshold row fails, and the model shows the weaker array. The clean figures are from the CI run and the faulted ones from `make fault-model`.
+The second planted circuit fault, `tests/faults/halved_array_tails.patch`, draws the diode of the array's tail branch in `bisq_bias` twice as wide, which halves every unit tail current. `make fault-model` applies it to a copy in `build/fault_model`, rebuilds the netlists and runs the `ac` and `model` benches there at tt and ff_hot. The trim still finds a code inside 36 MHz, but at ff_hot no code up to 63 grows, so the q_threshold row fails, and the model shows the weaker array. The figures in this table are from the CI run and `make fault-model` on the design before the held-margin work (commit 1c0bce5), and were not run again on this design.
 
 | Figure | clean tt | faulted tt | clean ff_hot | faulted ff_hot |
 |---|---|---|---|---|

@@ -67,7 +67,7 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 
 The target of 31.3 MHz sits below the middle of the 28.3 to 36 MHz band that the flatness and bandwidth limits leave, because a held trim widens by up to 1.5 MHz towards 47 C and hardly narrows towards 7 C, and mismatch adds up to about 1.1 MHz to that rise (see Holding the trim).
 
-The array's lagging admittance pulls the centre down by about 0.68 MHz a Q code, from 918.3 MHz at code 0 to 899.4 MHz at code 28, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.8 MHz and the peak gain by about 0.7 dB. These figures are from the `qcode` run at tt and frequency code 6 (`make datasheet-runs`). In the `fcode` run of the same command, a frequency code moves the centre by 8 to 20 MHz, least at the highest codes.
+The array's lagging admittance pulls the centre down by about 0.68 MHz a Q code, from 918.3 MHz at code 0 to 899.4 MHz at code 28, and the frequency trim absorbs it. Near the trim, one Q code moves the bandwidth by about 2.8 MHz and the peak gain by about 0.7 dB. These figures are from the `qcode` run at tt and frequency code 6 (`make datasheet-runs`) on the design before the held-margin work, and a frequency code now moves the centre by 7.3 to 12.5 MHz about the trimmed codes (see Frequency trim and coil capacitance).
 
 ### Holding the trim
 
@@ -122,70 +122,70 @@ You load both codes with one frame. Pull csn low, send q[5:0] and then f[3:0], e
 
 Reset sets q to 0, so the filter cannot oscillate at power-up, and f to 8, the middle of the bank. A reset during a frame clears the bit count, so that frame is applied only if exactly ten bits follow the release of rst_n.
 
-A Q code step passes through the array while the tails switch. A step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs`). Step the Q code while no wanted signal is present, or in small steps.
+A Q code step passes through the array while the tails switch. A step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs` on the design before the held-margin work). The tail bias's new filter leaves this unchanged: the `codestep` bench at tt read a dip of 3.85 dB before the filter and 3.86 dB after it, with 55.35 ns to come within 0.5 dB of the final level in both (`signoff sim signoff/bisq.toml codestep --corner tt`, run before the last change to the tail ceiling). Step the Q code while no wanted signal is present, or in small steps.
 
 ## Electrical characteristics
 
 The table gives the minimum, typical and maximum over the five signed-off corners, at each corner's own trimmed codes, with the typical figure at tt. The corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 85 C), ss_cold (1.62 V, -40 C), ff_hot (1.62 V, 85 C) and ff_cold (1.98 V, -40 C), with the resistors and capacitors high at ss and low at ff. The source is 200 ohm differential and the load is 100 ohm differential with 0.5 pF on each side. Gain is the differential output over the differential voltage at the input pins, and input power is the power available from the source.
 
-Extracted and logic figures come from the CI run of `signoff run signoff/bisq.toml` recorded in the README, and model figures from the same run's `model` bench, except the records, which come from `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold`.
+Extracted and logic figures come from the CI run of `signoff run signoff/bisq.toml` recorded in the README, and model figures from the same run's `model` bench, except the records, which come from `make model-records RECORD_CORNERS=tt,ss_hot,ss_cold,ff_hot,ff_cold` on the design before the held-margin work (commit 1c0bce5) and were not run again on this design.
 
 | Parameter | Source | Bench | Min | Typ | Max | Unit | Limit |
 |---|---|---|---|---|---|---|---|
-| Gain at 900 MHz | extracted | `ac` | 13.82 | 15.88 | 17.59 | dB | at least 10 |
-| -3 dB bandwidth | extracted | `ac` | 31.28 | 33.56 | 33.56 | MHz | at most 36 |
-| Gain at 890 and 910 MHz against 900 MHz | extracted | `ac` | 1.44 | 1.44 | 2.56 | dB | at most 3 |
-| Trimmed peak from 900 MHz | extracted | `ac` | 0.5 | 0.5 | 7.0 | MHz | at most 8 |
-| Noise figure at 900 MHz | extracted | `noise` | 3.33 | 5.33 | 7.56 | dB | at most 12 |
-| Input 1 dB compression | extracted | `compression` | -34.1 | -29.3 | -28.7 | dBm | at least -42 |
-| Gain of a -50 dBm tone, by transient | extracted | `function` | 13.75 | 15.86 | 17.58 | dB | at least 10 |
-| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 201.3 | 203.6 | 210.8 | dB | at least 40 |
-| Kick decay in 1 us, one Q code above | extracted | `kick` | 202.4 | 203.3 | 209.7 | dB | at least 40 |
-| Same-sign kick decay in 1 us, trimmed Q code | extracted | `kick` | 97.6 | 105.5 | 109.1 | dB | at least 40 |
-| Q codes from the trim to the first growing resonance | extracted | `ac` | 13 | 13 | 18 | codes | at least 4 |
-| First growing Q code | extracted | `ac` | 41 | 41 | 56 | | at most 61 |
-| Frequency codes in reserve | extracted | `ac` | 3 | 6 | 7 | codes | at least 2 |
-| Smallest current-source margin | extracted | `headroom` | 0.113 | 0.237 | 0.314 | V | at least 0.1 |
-| Shifter lag at 900 MHz | extracted | `shifter` | 8.6 | 10.7 | 12.9 | deg | at most 14 |
-| Held bandwidth over the hold window | extracted | `drift` | 33.78 | 35.49 | 35.49 | MHz | at most 36 |
-| Held flatness over the hold window | extracted | `drift` | 1.95 | 1.95 | 2.54 | dB | at most 3 |
-| Held gain over the hold window | extracted | `drift` | 14.03 | 14.74 | 14.74 | dB | at least 10 |
-| Held centre error over the hold window | extracted | `drift` | 3.5 | 4.0 | 11.0 | MHz | at most 8 (unmet at ss) |
-| Held Q margin over the hold window | extracted | `drift` | 12 | 13 | 13 | codes | at least 1 |
-| Wiring resistance, coil port to fixed MIM pair | extracted | `tank_resistance` | | 0.100 | | ohm | at most 0.5 |
-| Wiring resistance, coil port to a bank bit's plates | extracted | `tank_resistance` | | 0.077 | | ohm | at most 0.5 |
-| Wiring resistance, coil port to the array's strap | extracted | `tank_resistance` | | 0.271 | | ohm | at most 1 |
-| Coil series resistance, model with coil_tc | extracted | `ac` | 8.65 | 11.30 | 13.59 | ohm | |
-| Total power at tt | extracted | `power` | | 30.1 | | mW | at most 32 |
-| Power without the output buffer, at tt | extracted | `power` | | 15.2 | | mW | |
-| Model gain error at 900 MHz | model | `model` | 0.004 | 0.012 | 0.023 | dB | at most 1 |
-| Dynamic range in 1 MHz | model | `model` | 75.5 | 79.6 | 79.6 | dB | at least 64 (stretch) |
-| Input 1 dB compression | model | `model` | -34.1 | -29.0 | -28.0 | dBm | |
-| Input IP3, tones at 898 and 902 MHz | model | records | -25.9 | -21.3 | -21.3 | dBm | |
-| Gain at 880 MHz | model | records | 11.15 | 12.16 | 13.10 | dB | |
-| Gain at 920 MHz | model | records | 9.26 | 11.96 | 14.61 | dB | |
-| 920 MHz blocker that compresses 900 MHz by 1 dB | model | records | -34.3 | -28.6 | -26.9 | dBm | |
+| Gain at 900 MHz | extracted | `ac` | 14.56 | 16.43 | 17.92 | dB | at least 10 |
+| -3 dB bandwidth | extracted | `ac` | 31.06 | 31.52 | 31.76 | MHz | at most 36 |
+| Gain at 890 and 910 MHz against 900 MHz | extracted | `ac` | 1.52 | 1.74 | 2.11 | dB | at most 3 |
+| Trimmed peak from 900 MHz | extracted | `ac` | 0.5 | 1.0 | 3.5 | MHz | at most 8 |
+| Noise figure at 900 MHz | extracted | `noise` | 3.25 | 5.19 | 7.37 | dB | at most 12 |
+| Input 1 dB compression | extracted | `compression` | -33.4 | -29.5 | -29.5 | dBm | at least -42 |
+| Gain of a -50 dBm tone, by transient | extracted | `function` | 14.52 | 16.41 | 17.92 | dB | at least 10 |
+| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 202.2 | 204.5 | 209.8 | dB | at least 40 |
+| Kick decay in 1 us, one Q code above | extracted | `kick` | 202.8 | 202.8 | 210.2 | dB | at least 40 |
+| Same-sign kick decay in 1 us, trimmed Q code | extracted | `kick` | 97.1 | 114.2 | 114.2 | dB | at least 40 |
+| Q codes from the trim to the first growing resonance | extracted | `ac` | 12 | 12 | 18 | codes | at least 4 |
+| First growing Q code | extracted | `ac` | 37 | 37 | 52 |  | at most 61 |
+| Frequency codes in reserve | extracted | `ac` | 3 | 7 | 7 | codes | at least 2 |
+| Smallest current-source margin | extracted | `headroom` | 0.137 | 0.237 | 0.314 | V | at least 0.1 |
+| Shifter lag at 900 MHz | extracted | `shifter` | 8.5 | 10.6 | 12.7 | deg | at most 14 |
+| Bank bits on at the trim, share of the coil's loss | extracted | `tank_resistance` | 1.36 | 2.03 | 2.18 | % | at most 3 |
+| Held bandwidth over the hold window | extracted | `drift` | 32.27 | 32.83 | 33.88 | MHz | at most 36 |
+| Held flatness over the hold window | extracted | `drift` | 2.16 | 2.28 | 2.37 | dB | at most 3 |
+| Held gain over the hold window | extracted | `drift` | 14.25 | 15.01 | 15.39 | dB | at least 10 |
+| Held centre error over the hold window | extracted | `drift` | 5.5 | 5.5 | 6.0 | MHz | at most 8 |
+| Held Q margin over the hold window | extracted | `drift` | 12 | 12 | 13 | codes | at least 1 |
+| Wiring resistance, coil port to fixed MIM pair | extracted | `tank_resistance` | | 0.112 | | ohm | at most 0.5 |
+| Wiring resistance, coil port to a bank bit's plates | extracted | `tank_resistance` | | 0.084 | | ohm | at most 0.5 |
+| Wiring resistance, coil port to the array's strap | extracted | `tank_resistance` | | 0.252 | | ohm | at most 1 |
+| Total power at tt | extracted | `power` | | 29.8 | | mW | at most 32 |
+| Power without the output buffer, at tt | extracted | `power` | | 15.0 | | mW | |
+| Model gain error at 900 MHz | model | `model` | 0.004 | 0.012 | 0.025 | dB | at most 1 |
+| Dynamic range in 1 MHz | model | `model` | 74.3 | 79.6 | 79.6 | dB | at least 64 (stretch) |
+| Input 1 dB compression | model | `model` | -32.9 | -29.1 | -29.1 | dBm | |
+| Input IP3, tones at 898 and 902 MHz | model | records, earlier design | -25.9 | -21.3 | -21.3 | dBm | |
+| Gain at 880 MHz | model | records, earlier design | 11.15 | 12.16 | 13.10 | dB | |
+| Gain at 920 MHz | model | records, earlier design | 9.26 | 11.96 | 14.61 | dB | |
+| 920 MHz blocker that compresses 900 MHz by 1 dB | model | records, earlier design | -34.3 | -28.6 | -26.9 | dBm | |
 | Code register testbench failures | logic | `logic` | | 0 | | | at most 0 |
 | Unknown outputs after reset | logic | `logic` | | 0 | | | at most 0 |
 | Routing and antenna violations | logic | `flow` | | 0 | | | at most 0 |
 | Worst setup slack, slow and fast, 5 % derate | logic | `flow` | | 4.871 | | ns | at least 0 |
 | Worst hold slack, slow and fast, 5 % derate | logic | `flow` | | 0.214 | | ns | at least 0 |
 
-The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The held figures come from the `drift` bench, which trims at 27 C and 1.8 V and holds the codes at 7 and 47 C and at 1.71 and 1.89 V, and the held centre error at ss is unmet (see Holding the trim). The adjacent channels at 880 and 920 MHz lie only 1.5 to 5.1 dB below the wanted channel, because a 32 MHz bandwidth leaves them close to its edges, and ss_hot trims 7 MHz low. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
+The 1 dB compression point of the transistors is found by transient, and the model's by transient of the model. The dynamic range is the model's input 1 dB compression point over its input-referred noise in 1 MHz, with the source's own noise at 290 K. The kick decays run into the solver's floor, so they show that nothing rings after the kick. The held figures come from the `drift` bench, which trims at 27 C and 1.8 V and holds the codes at the four corners and the middles of the edges of 7 to 47 C and 1.71 to 1.89 V (see Holding the trim). The adjacent channels at 880 and 920 MHz lay only 1.5 to 5.1 dB below the wanted channel in the earlier design's records, because a bandwidth above 30 MHz leaves them close to its edges. A single resonator gives no more selectivity than that, and a receiver that needs adjacent-channel rejection must take it after the mixer.
 
 The trimmed codes at each corner, from the same CI run, are:
 
 | Corner | Q code | Frequency code | Centre |
 |---|---|---|---|
-| tt | 28 | 6 | 899.5 MHz |
-| ss_hot | 37 | 3 | 893.0 MHz |
-| ss_cold | 29 | 4 | 903.0 MHz |
-| ff_hot | 38 | 8 | 896.0 MHz |
-| ff_cold | 31 | 10 | 903.0 MHz |
+| tt | 25 | 7 | 899.0 MHz |
+| ss_hot | 32 | 3 | 896.5 MHz |
+| ss_cold | 28 | 5 | 897.5 MHz |
+| ff_hot | 35 | 9 | 899.5 MHz |
+| ff_cold | 29 | 12 | 902.5 MHz |
 
 ## Typical curves
 
-Every curve is drawn from runs of the extracted core by `make datasheet-runs` (`signoff sim benches/datasheet/bisq_datasheet.toml`) and `make datasheet-plots` (`doc/plots.py`), and each plot names its run in its footnote.
+Every curve is drawn from runs of the extracted core by `make datasheet-runs` (`signoff sim benches/datasheet/bisq_datasheet.toml`) and `make datasheet-plots` (`doc/plots.py`), and each plot names its run in its footnote. The curves were drawn on the design before the held-margin work (commit 1c0bce5) and were not drawn again for this design, so their codes, steps and figures differ from the tables above, most of all the centre frequency against frequency code, whose step is now smaller.
 
 ![Gain against frequency at the five corners](datasheet_gain.png)
 
@@ -215,7 +215,7 @@ The Q code step is described under Code register.
 
 `model/bisq.va` is a Verilog-A model of the whole front end for OpenVAF, which ngspice loads as an OSDI device after `make model`. It holds the input transconductance, the coil with its series loss, the tank capacitance of the frequency code, the array as the Q code times a negative unit conductance and a unit capacitance with tanh compression, the buffer's transconductance and output admittance, and white noise on the input and the tank. Its parameters are fitted at each corner by the `model` bench from AC, .noise and transient runs of the whole extracted circuit at the trimmed codes and at Q codes three either side, and the README's Model section lists them. Use the model for system simulations and for records that are too long for transistors, at the corner whose fit you take from `model_parameters.json` in the bench's run folder.
 
-In the CI run's fit at tt, a unit conductance is 35.6 uS and a unit capacitance 2.03 fF. The tank loses 1.40 mS at Q code 0, coil included, and the trimmed array (code 28) cancels 1.00 mS of it. The fit takes the coil's series resistance at the corner's temperature.
+In the CI run's fit at tt, a unit conductance is 35.2 uS and a unit capacitance 2.27 fF. The tank loses 1.26 mS at Q code 0, coil included, and the trimmed array (code 25) cancels 0.88 mS of it. The fit takes the coil's series resistance at the corner's temperature.
 
 ## Dynamic range and figure of merit
 
@@ -223,16 +223,16 @@ The reference paper for this design is "Dynamic Range of On-Chip RF Bandpass Fil
 
 | Figure | Reference paper, measured | BISQ at tt |
 |---|---|---|
-| Centre frequency | 900 MHz | 899.5 MHz |
-| -3 dB bandwidth | 20 MHz | 33.6 MHz |
-| Gain | 11 dB | 15.9 dB |
-| Noise figure | 21 dB | 5.3 dB |
+| Centre frequency | 900 MHz | 899.0 MHz |
+| -3 dB bandwidth | 20 MHz | 31.5 MHz |
+| Gain | 11 dB | 16.4 dB |
+| Noise figure | 21 dB | 5.2 dB |
 | Dynamic range in 1 MHz | 78 dB | 79.6 dB (model) |
 | Dynamic range in 1 Hz | 137 dB Hz | 139.6 dB Hz (model) |
-| DC power, output buffer excluded | 39 mW | 15.2 mW |
+| DC power, output buffer excluded | 39 mW | 15.0 mW |
 | Figure of merit | 121 dB Hz/mW | 127.8 dB Hz/mW |
 
-The paper takes its dynamic range at the output, as the 1 dB compressed output power over the output noise floor, and BISQ takes it at the input, as the input 1 dB point over the input-referred noise. At the 1 dB point the output is 1 dB short of the linear gain, so an output-referred figure would read about 1 dB lower. The lowest dynamic range over the corners is 75.5 dB, at ff_hot. BISQ's noise figure is 16 dB lower than the paper's, which the PFET input pair and cells at moderate overdrive give. Its input compression point is lower too, -29.3 dBm at tt against about -15 dBm for the paper's design (from the paper's output compression point of -5.5 dBm and its 11 dB of gain), because BISQ has 5 dB more gain and runs from 1.8 V instead of 3 V. The dynamic range therefore gains only 1.6 dB in 1 MHz (2.6 dB in 1 Hz, where the paper corrects for its analyser's noise bandwidth), and the figure of merit gains 6.8 dB, mostly from the lower power.
+The paper takes its dynamic range at the output, as the 1 dB compressed output power over the output noise floor, and BISQ takes it at the input, as the input 1 dB point over the input-referred noise. At the 1 dB point the output is 1 dB short of the linear gain, so an output-referred figure would read about 1 dB lower. The lowest dynamic range over the corners is 74.3 dB, at ff_hot. BISQ's noise figure is 16 dB lower than the paper's, which the PFET input pair and cells at moderate overdrive give. Its input compression point is lower too, -29.5 dBm at tt against about -15 dBm for the paper's design (from the paper's output compression point of -5.5 dBm and its 11 dB of gain), because BISQ has 5.4 dB more gain and runs from 1.8 V instead of 3 V. The dynamic range therefore gains only 1.6 dB in 1 MHz (2.6 dB in 1 Hz, where the paper corrects for its analyser's noise bandwidth), and the figure of merit gains 6.8 dB, mostly from the lower power.
 
 ## Crossings and mismatch
 
