@@ -146,9 +146,9 @@ that covers it now.
      - The bank kept two or three codes at each end on the schematic, before extraction and
        the coil's own capacitance.
      - minor
-     - The bank step is 56 fF (7.3 um units), and the fixed pair (14.7 um squares) was
-       sized on the extracted core, which trims to codes 4 to 12 over the five corners and
-       5 to 12 at the crossings.
+     - The fixed pair is sized on the extracted core. Since the bank was redrawn (P5, R4)
+       the step is 32 to 54 fF about the trims and the pair is 13.3 um, a make variable, so
+       the five corners trim to codes 3 to 12 with three codes in reserve at each end.
      - ``ac`` (``f_reserve_codes`` at least 2) at every corner
    * - L1
      - The drawn core ran the bank's current from the coil ports up a 23 um metal2 stub,
@@ -194,13 +194,10 @@ that covers it now.
        temperature rises at a constant tail current while the coil's loss rises, and the
        mirrors move the array's current with the supply.
      - serious
-     - The array's tails are fed by ``bisq_tailbias``, whose current rises about 1.2 % a
-       kelvin near 27 C up to a ceiling and falls with the supply, and the trim aims at the
-       middle of the bandwidth window (32.4 MHz). Held over 7 to 47 C and 1.71 to 1.89 V,
-       the bandwidth stays at 35.49 MHz or less at every corner in the CI run. The held
-       centre error at ss is not met (11 MHz), because the bank's step there leaves the
-       trim itself 7.5 MHz off, and one mismatch sample of ten held 36.08 MHz at 47 C
-       in two builds. Both are in ``signoff/pending``.
+     - The array's tails are fed by ``bisq_tailbias``, whose current rises with
+       temperature up to a ceiling and falls with the supply. The first version left the
+       held band without margin, which the review of the held trim found (P1, P2), and the
+       rise, the ceiling and the trim's target were changed there.
      - ``drift`` (rows ``window_bandwidth``, ``window_flatness``, ``window_gain``,
        ``window_centre_error``, ``window_q_margin``) and ``tailbias`` at every corner
    * - H2
@@ -237,7 +234,8 @@ was done about it.
        n rounded, the calibrated bandwidth falls to 24.8 to 26.2 MHz at some temperatures,
        under the 28.3 MHz flatness edge.
      - serious
-     - When the calibration mode is built, its target is the trim's 32.4 MHz, and the
+     - When the calibration mode is built, its target is the trim's own (31.3 MHz since
+       the held-margin work), and the
        threshold and the code step are both taken from the growth rates one and two codes
        above q_osc, which lands within half a code of the target whether or not a trial
        fires late.

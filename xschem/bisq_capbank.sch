@@ -7,9 +7,9 @@ E {}
 T {BISQ capacitor bank} -460 -420 0 0 0.5 0.5 {}
 T {fixed MIM pair, drawn antiparallel
 so the bottom-plate parasitics balance;
-its side is make's FIXED_MIM (13.6 um),
+its side is make's FIXED_MIM (13.3 um),
 which trims ss_hot to code 3 and ff_cold
-to code 13 on the extracted core} -60 -300 0 0 0.2 0.2 {}
+to code 12 on the extracted core} -60 -300 0 0 0.2 0.2 {}
 T {bit k: 2^k units of a 111 fF MIM pair in series; the switches' off
 capacitance leaves 32 to 54 fF a step (7.4 to 12.5 MHz), the smallest
 that keeps two codes of reserve at every corner with about a code to spare;
@@ -30,10 +30,10 @@ C {devices/ipin.sym} -400 -180 0 0 {name=p5 lab=f2}
 C {devices/ipin.sym} -400 -150 0 0 {name=p6 lab=f3}
 C {devices/iopin.sym} -400 -120 0 0 {name=p7 lab=vdd}
 C {devices/iopin.sym} -400 -90 0 0 {name=p8 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=13.6 L=13.6 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -100 0 0 {name=C1 W=13.3 L=13.3 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 0 -130 0 0 {name=l1 lab=tank_p}
 C {devices/lab_pin.sym} 0 -70 0 0 {name=l2 lab=tank_n}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=13.6 L=13.6 MF=1 spiceprefix=X model=cap_mim_m3_1}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 100 -100 0 0 {name=C2 W=13.3 L=13.3 MF=1 spiceprefix=X model=cap_mim_m3_1}
 C {devices/lab_pin.sym} 100 -130 0 0 {name=l3 lab=tank_n}
 C {devices/lab_pin.sym} 100 -70 0 0 {name=l4 lab=tank_p}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C10 W=7.3 L=7.3 MF=1 spiceprefix=X model=cap_mim_m3_1}
