@@ -280,7 +280,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of the final design (commit 7d9c999), with an empty HOME and `CI=true`, on this 8-core machine took 835 s of wall time, most of it the `kick` bench at five corners and ten mismatch samples on the extracted core, with the `model` and `drift` benches at five corners and the code register's flow beside it. It ended with SIGNOFF PASS for `signoff/bisq_core.toml` and SIGNOFF OPEN for `signoff/bisq.toml`, with every miss listed in `signoff/pending`, and all five planted faults were caught. A later clean-clone run of the same design (commit d0987d7), after its last sign-off change, took 757 s and ended the same way.
+`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of commit c743a1d, with an empty HOME and `CI=true`, on this 8-core machine took 2719 s of wall time, with scratch runs beside it for part of that time. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, and all five planted faults were caught. The figures in this README and in the datasheet come from that run. Most of the time is the `kick` bench, four transients at five corners and in ten mismatch samples, then `compression`, `model` and `drift` at five corners. The transient benches run on ngspice's KLU solver, and since that run the kick's two 1 us runs take 40 ps steps, which cut the `kick` bench in a clean-clone run of commit c7b7cec from 23 to 17 minutes. CI is still over the 30 minutes that it aims at.
 
 ## Layout of the repository
 
