@@ -53,8 +53,8 @@ Every figure below is from the extracted core: bisq_core is drawn in Magic, pass
 | coil series resistance | ac |  | 11.30 ohm | 13.59 ohm | 8.65 ohm | 13.59 ohm | 8.65 ohm |
 | noise figure at 900 MHz | noise | at most 12 dB | 5.19 dB | 6.84 dB | 3.25 dB | 7.37 dB | 3.30 dB |
 | input 1 dB compression | compression | at least -42 dBm | -29.5 dBm | -29.6 dBm | -33.4 dBm | -32.4 dBm | -32.2 dBm |
-| kick decay in 1 us, trimmed code | kick | at least 40 dB | 204 dB | 205 dB | 210 dB | 203 dB | 207 dB |
-| kick decay in 1 us, one code above | kick | at least 40 dB | 203 dB | 206 dB | 210 dB | 204 dB | 207 dB |
+| kick decay in 1 us, trimmed code | kick | at least 40 dB | 204 dB | 204 dB | 210 dB | 204 dB | 208 dB |
+| kick decay in 1 us, one code above | kick | at least 40 dB | 203 dB | 205 dB | 209 dB | 204 dB | 208 dB |
 | same-sign kick decay, trimmed code | kick | at least 40 dB | 114.2 dB | 103.8 dB | 98.4 dB | 97.1 dB | 99.5 dB |
 | same-sign kick decay, Q code 0 | kick | at least 40 dB | 99.0 dB | 100.8 dB | 97.3 dB | 100.4 dB | 96.4 dB |
 | gain of a -50 dBm tone, by transient | function | at least 10 dB | 16.41 dB | 15.18 dB | 17.84 dB | 14.52 dB | 17.92 dB |
@@ -70,7 +70,7 @@ Every figure below is from the extracted core: bisq_core is drawn in Magic, pass
 | merged device's current against its fingers | fingers | at most 0.5 % | 0.0013 % | 0.0016 % | 0.0006 % | 0.0016 % | 0.0005 % |
 | total power | power | at most 32 mW at tt | 29.8 mW | | | | |
 
-The `drift` bench trims at 27 C and 1.8 V, so the two corners of one process share its figures. The kick and held-window rows under mismatch ran ten samples at tt, each with its own trim. The worst sample (10) decayed by 199.6 dB at the trimmed code and 197.1 dB one code above, the held flatness stayed at 2.52 dB or less, and the held bandwidth stayed between 31.02 and 34.06 MHz (sample 2 at 47 C and 1.71 V). The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 14.56 dB at ff_hot. The held centre error is met at every corner, but only with 2 MHz of room at ss, where it depends on where the trim lands on the bank's step, and `signoff/pending` lists that margin as an open item. The wiring resistance rows are under Tank wiring.
+The `drift` bench trims at 27 C and 1.8 V, so the two corners of one process share its figures. The kick and held-window rows under mismatch ran ten samples at tt, each with its own trim. The worst samples decayed by 199.3 dB at the trimmed code (tt sample 10) and 197.2 dB one code above (tt sample 10), the held flatness stayed at 2.52 dB or less, and the held bandwidth stayed between 31.02 and 34.06 MHz (sample 2 at 47 C and 1.71 V). The differential decays run into the solver's floor, which is why they read near 200 dB, so the `ac` bench also prints how many Q codes lie between the trim and the first code whose resonance grows. The lowest gain is 14.56 dB at ff_hot. The held centre error is met at every corner, but only with 2 MHz of room at ss, where it depends on where the trim lands on the bank's step, and `signoff/pending` lists that margin as an open item. The wiring resistance rows are under Tank wiring.
 
 The trim settles on these codes, taken from the same run:
 
@@ -280,7 +280,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of commit c743a1d, with an empty HOME and `CI=true`, on this 8-core machine took 2719 s of wall time, with scratch runs beside it for part of that time. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, and all five planted faults were caught. The figures in this README and in the datasheet come from that run. Most of the time is the `kick` bench, four transients at five corners and in ten mismatch samples, then `compression`, `model` and `drift` at five corners. The transient benches run on ngspice's KLU solver, and since that run the kick's two 1 us runs take 40 ps steps, which cut the `kick` bench in a clean-clone run of commit c7b7cec from 23 to 17 minutes. CI is still over the 30 minutes that it aims at.
+`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of commit c743a1d, with an empty HOME and `CI=true`, on this 8-core machine took 2719 s of wall time, with scratch runs beside it for part of that time. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, and all five planted faults were caught. The figures in this README and in the datasheet come from that run. Most of the time is the `kick` bench, four transients at five corners and in ten mismatch samples, then `compression`, `model` and `drift` at five corners. The transient benches run on ngspice's KLU solver, and since that run the kick's two 1 us runs take 40 ps steps, which cut the `kick` bench in a clean-clone run of commit c7b7cec from 23 to 17 minutes. In that run every row of `signoff/bisq.toml` was met (40 of 40), and the kick rows in this README and the datasheet are taken from it. CI is still over the 30 minutes that it aims at.
 
 ## Layout of the repository
 

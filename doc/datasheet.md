@@ -139,8 +139,8 @@ Extracted and logic figures come from the CI run of `signoff run signoff/bisq.to
 | Noise figure at 900 MHz | extracted | `noise` | 3.25 | 5.19 | 7.37 | dB | at most 12 |
 | Input 1 dB compression | extracted | `compression` | -33.4 | -29.5 | -29.5 | dBm | at least -42 |
 | Gain of a -50 dBm tone, by transient | extracted | `function` | 14.52 | 16.41 | 17.92 | dB | at least 10 |
-| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 202.2 | 204.5 | 209.8 | dB | at least 40 |
-| Kick decay in 1 us, one Q code above | extracted | `kick` | 202.8 | 202.8 | 210.2 | dB | at least 40 |
+| Kick decay in 1 us, trimmed Q code | extracted | `kick` | 203.6 | 204.4 | 209.6 | dB | at least 40 |
+| Kick decay in 1 us, one Q code above | extracted | `kick` | 202.8 | 202.8 | 208.5 | dB | at least 40 |
 | Same-sign kick decay in 1 us, trimmed Q code | extracted | `kick` | 97.1 | 114.2 | 114.2 | dB | at least 40 |
 | Q codes from the trim to the first growing resonance | extracted | `ac` | 12 | 12 | 18 | codes | at least 4 |
 | First growing Q code | extracted | `ac` | 37 | 37 | 52 |  | at most 61 |
@@ -238,7 +238,7 @@ The paper takes its dynamic range at the output, as the 1 dB compressed output p
 
 The five corners hold process, supply, temperature and passives together. The `ac`, `headroom` and `shifter` benches also ran on the extracted core at four crossings where the passives move against the transistors (ss_cold and ss_hot with low passives, ff_cold and ff_hot with high passives), and every row held there, on the design before the redrawn bank, the kept shifter lines and the new tail ceiling. Those runs were not repeated on this design. The tightest crossings were ss_hot with low passives, with 0.107 V of current-source margin, and ff_hot with high passives, whose first growing Q code is 60. The `kick` bench ran at a coil coupling of 0, 0.35 and 0.7 at tt, ff_hot and ff_cold, and every same-sign decay held above 97 dB. The tables are in the crossing notes (`doc/crossings.md`), and `make -k crossings` repeats the runs. The wiring's own corners, Magic's high and low resistance extraction styles, are run by `make wiring-corners` and described in the wiring corner notes (`doc/wiring_corners.md`).
 
-The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. In the CI run the worst sample decayed by 199.6 dB at the trimmed code and 197.1 dB one code above, against the 40 dB limit, the held flatness stayed at 2.52 dB or less and the held bandwidth between 31.02 and 34.06 MHz. The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (12 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
+The kick rows and the held window also run under mismatch: ten samples at tt with fixed seeds, each with its own trim. In the CI run the worst samples decayed by 199.3 dB at the trimmed code and 197.2 dB one code above, against the 40 dB limit, the held flatness stayed at 2.52 dB or less and the held bandwidth between 31.02 and 34.06 MHz. The differential decays run into the solver's floor, so they show that nothing rings, and the Q margin printed by the `ac` bench (12 codes at the worst corner) is the figure that tells how far the trim sits from oscillation.
 
 ## Layout
 
