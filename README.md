@@ -280,7 +280,7 @@ While you design, run one bench at one corner, for example `signoff sim signoff/
 
 ## CI
 
-`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of commit c743a1d, with an empty HOME and `CI=true`, on this 8-core machine took 2719 s of wall time, with scratch runs beside it for part of that time. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, and all five planted faults were caught. The figures in this README and in the datasheet come from that run. Most of the time is the `kick` bench, four transients at five corners and in ten mismatch samples, then `compression`, `model` and `drift` at five corners. The transient benches run on ngspice's KLU solver, and since that run the kick's two 1 us runs take 40 ps steps, which cut the `kick` bench in a clean-clone run of commit c7b7cec from 23 to 17 minutes. In that run every row of `signoff/bisq.toml` was met (40 of 40), and the kick rows in this README and the datasheet are taken from it. CI is still over the 30 minutes that it aims at.
+`.ci/run` checks the tools, installs pytest and numpy where they are missing, prints `signoff/pending` and runs `make test`. A whole run of `.ci/run` on a clean clone of commit c743a1d, with an empty HOME and `CI=true`, on this 8-core machine took 2719 s of wall time, with scratch runs beside it for part of that time. It ended with SIGNOFF PASS for both `signoff/bisq_core.toml` and `signoff/bisq.toml`, and all five planted faults were caught. The figures in this README and in the datasheet come from that run. Most of the time is the `kick` bench, four transients at five corners and in ten mismatch samples, then `compression`, `model` and `drift` at five corners. The transient benches run on ngspice's KLU solver, and since that run the kick's two 1 us runs take 40 ps steps, which cut the `kick` bench in a clean-clone run of commit c7b7cec from 23 to 17 minutes. That run took 2266 s and ended with SIGNOFF PASS for both configurations, with every row met and all five faults caught, and the kick rows in this README and the datasheet are taken from it. CI is still over the 30 minutes that it aims at.
 
 ## Layout of the repository
 
