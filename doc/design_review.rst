@@ -445,3 +445,22 @@ review's names, which are not those of the first review at the top of this page.
        that corner's Ron. The CI run gives 1.36 to 2.18 %, and
        2.5 to 6.8 % with every bit on.
      - ``tank_resistance`` (row ``bank_loop_loss``)
+
+Datasheet text after sign-off
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The Trim section gave one pass of the two searches, which does not give the
+       datasheet's codes.
+     - moderate
+     - A step runs both searches once more.
+     - ``benches/trim.ctl``, which every trimming bench runs

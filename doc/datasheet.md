@@ -63,7 +63,10 @@ The Q code sets the bandwidth and the frequency code sets the centre. Both depen
 1. Set the Q code to 32.
 2. Find the frequency code by bisection on the peak of the response, and keep whichever of the last two codes peaks nearer 900 MHz.
 3. At that frequency code, find the Q code by bisection on the -3 dB bandwidth, and of the two codes about 31.3 MHz keep the one whose bandwidth lies nearer it, but never one narrower than 28.3 MHz. Treat a response whose phase rises through the peak as oscillating, never as narrow.
-4. Apply both codes.
+4. Run steps 2 and 3 once more, starting from the codes just found.
+5. Apply both codes.
+
+The array pulls the centre by a different amount at Q code 32 than at the trimmed Q code, so the second pass is needed: the trimmed codes and every trimmed figure in this datasheet come from two passes.
 
 The target of 31.3 MHz sits below the middle of the 28.3 to 36 MHz band that the flatness and bandwidth limits leave, because a held trim widens by up to 1.5 MHz towards 47 C and hardly narrows towards 7 C, and mismatch adds up to about 1.1 MHz to that rise (see Holding the trim).
 
@@ -122,7 +125,7 @@ You load both codes with one frame. Pull csn low, send q[5:0] and then f[3:0], e
 
 Reset sets q to 0, so the filter cannot oscillate at power-up, and f to 8, the middle of the bank. A reset during a frame clears the bit count, so that frame is applied only if exactly ten bits follow the release of rst_n.
 
-A Q code step passes through the array while the tails switch. A step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs` on the design before the held-margin work). The tail bias's new filter leaves this unchanged: the `codestep` bench at tt read a dip of 3.85 dB before the filter and 3.86 dB after it, with 55.35 ns to come within 0.5 dB of the final level in both (`signoff sim signoff/bisq.toml codestep --corner tt`, run before the last change to the tail ceiling). Step the Q code while no wanted signal is present, or in small steps.
+A Q code step passes through the array while the tails switch. With the code pins driven through 1 kohm with 100 ps edges, as the testbenches drive them, a step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs` on the design before the held-margin work). The tail bias's new filter leaves this unchanged: the `codestep` bench at tt read a dip of 3.85 dB before the filter and 3.86 dB after it, with 55.35 ns to come within 0.5 dB of the final level in both (`signoff sim signoff/bisq.toml codestep --corner tt`, run before the last change to the tail ceiling). Pins driven straight from logic cells, such as the register's flip-flops, dip deeper than this, and no figure for that drive is given here. Step the Q code while no wanted signal is present, or in small steps.
 
 ## Electrical characteristics
 
