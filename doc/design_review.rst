@@ -459,8 +459,8 @@ Datasheet text after sign-off
      - Fix
      - Covered by
    * - D1
-     - The Trim section gave one pass of the two searches, which does not give the
-       datasheet's codes.
+     - The Trim section gave one pass of the two searches, not the two passes that the
+       benches run and that gave the datasheet's codes.
      - moderate
      - A step runs both searches once more.
      - ``benches/trim.ctl``, which every trimming bench runs

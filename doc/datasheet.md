@@ -125,7 +125,7 @@ You load both codes with one frame. Pull csn low, send q[5:0] and then f[3:0], e
 
 Reset sets q to 0, so the filter cannot oscillate at power-up, and f to 8, the middle of the bank. A reset during a frame clears the bit count, so that frame is applied only if exactly ten bits follow the release of rst_n.
 
-A Q code step passes through the array while the tails switch. With the code pins driven through 1 kohm with 100 ps edges, as the testbenches drive them, a step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs` on the design before the held-margin work). The tail bias's new filter leaves this unchanged: the `codestep` bench at tt read a dip of 3.85 dB before the filter and 3.86 dB after it, with 55.35 ns to come within 0.5 dB of the final level in both (`signoff sim signoff/bisq.toml codestep --corner tt`, run before the last change to the tail ceiling). Pins driven straight from logic cells, such as the register's flip-flops, dip deeper than this, and no figure for that drive is given here. Step the Q code while no wanted signal is present, or in small steps.
+A Q code step passes through the array while the tails switch. With the code pins driven through 1 kohm with 100 ps edges, as the testbenches drive them, a step from 31 to 32, which turns off five cells and turns on the largest, drops the output by 3.9 dB, which returns within 0.5 dB of its earlier level in 28 ns and within 0.5 dB of its final level in 56 ns (the code-step curve below, at tt, from `make datasheet-runs` on the design before the held-margin work). On this design the `codestep` bench at tt (`make codestep`) reads a dip of 3.87 dB and 28.35 ns to come within 0.5 dB of the final level. Pins driven straight from logic cells, such as the register's flip-flops, dip deeper: with a sky130_fd_sc_hd buf_2 in place of each Q pin's 1 kohm the same step dipped 5.05 dB, and with a buf_1 7.02 dB, with 27.2 and 29.5 ns to come within 0.5 dB of the final level (scratch copies of the `codestep` deck at tt, not kept as benches). Step the Q code while no wanted signal is present, or in small steps.
 
 ## Electrical characteristics
 
